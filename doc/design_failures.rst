@@ -1,0 +1,123 @@
+.. ----------------------------------------------------------------------------
+.. design_failures.rst  failures met in design, with cause and fix
+.. ----------------------------------------------------------------------------
+
+==============================
+bohea-shaper design failures
+==============================
+
+Each note gives what failed, its cause and the fix. They were met while the
+first transistor cut was built and simulated on the schematic at the typical
+corner, unless a corner is named.
+
+1 Loop synthesis
+================
+
+1.1 Out-of-band gain after the gain iteration
+---------------------------------------------
+
+The first-pass NTF (fc = 0.078 fs, C1 = 0.706, out-of-band gain 1.42) gives a
+comparator gain of 1.77 in the nonlinear loop, measured as the slope of the
+averaged comparator output against its averaged input over a DC sweep from
+-0.5 to +0.5 Vref. The iteration of Adams et al. (section 3.2, steps 7 and 8)
+raises fc until the measured gain is 1, which it reaches at fc = 0.145 fs with
+an out-of-band gain of 1.93 (C1 = 0.517). The specification asks for both an
+out-of-band gain of about 1.4 and a measured gain equal to the assumed one.
+With a single-bit quantizer the scale of the loop filter drops out of the
+comparator's decision, so scaling the coefficients cannot change the measured
+gain, and only fc can. The two requirements cannot hold together for this
+loop. The design follows the iteration, and the in-band quantization noise at
+-3 dBFS falls from -101.3 dBFS at the first pass to -104.6 dBFS
+(``python3 model/ntf.py``). The conflict is kept open in the README.
+
+2 Circuits
+==========
+
+2.1 OTA gain collapse
+---------------------
+
+The first OTA sizing gave the NMOS sinks and PMOS sources 0.25 V of Vds at
+L = 1 um, where the hv NMOS has a gds/Id near 0.4 per volt, and the DC gain
+fell far short of 72 dB. The sinks now run at L = 2 um with 0.4 V of Vds and
+the NMOS cascodes at L = 1.2 um, for 74.8 dB at typical.
+
+2.2 Bias spread over the corners
+--------------------------------
+
+The constant-gm current falls about 22 % from typical to the cold corner. The
+reference is centred at 10.9 uA at typical, so that the cold corner reads
+8.4 uA (-15 %) and the fast corner 11.3 uA (+13 %), inside the 20 % that
+bias_startup accepts. The margin at cold is thin.
+
+2.3 Comparator hysteresis from the SR latch
+-------------------------------------------
+
+An SR latch hung directly on the regenerative nodes loaded them according to
+its stored state, and 1 mV decisions against the last decision came out wrong.
+Equal inverters now isolate the latch nodes. In the drain-strobed latch a NAND
+latch still coupled its state back through the buffers' Miller capacitance and
+favoured a toggle by about 0.5 mV. The state-dependent devices were moved to
+the foot of each NMOS stack, which leaves about 2 uV.
+
+2.4 Clock phases
+----------------
+
+The delayed phases had 1.06 ns edges at the slow corner with 3 um and 7 um
+drivers, so every driver is now 3 um and 9 um. The non-overlap gap first came
+out at 0.58 ns and fell toward 1 ns at the fast corner once the real switch
+loads replaced the estimates. Longer series PMOS in the NOR loop (2.5 um) set
+it to 1.3 ns at fast and 2.4 ns at slow. The gap grows with the line load, so
+it must be checked again whenever switches are added.
+
+2.5 References ahead of the supply
+----------------------------------
+
+With vrefp at 2 V from time zero and avdd still at 0 V, the wells of the
+reference switches were forward-biased and the operating point failed
+(gmin and source stepping). The modulator testbench now ramps the references,
+the common mode and the input with avdd, as a supply sequencer would.
+
+3 Testbenches
+=============
+
+3.1 Modulator run time
+----------------------
+
+The first modulator run, with a 0.5 ns maximum step and gear at reltol 1e-4,
+needed more than 25 CPU minutes for 288 cycles. About 250 accepted steps fall
+in each cycle, most of them within 6 ns of a clock edge, and each Newton
+iteration of the 300 PSP transistors costs about 1.3 ms. The deck now leaves
+the maximum step at 5 ns and runs trapezoidal integration at reltol 1e-3
+with trtol 10. At reltol 2e-3 the run stopped with a timestep too small at the
+first edge of a reference or input node. The recorded CPU time is in the
+README.
+
+3.2 Measures on expressions
+---------------------------
+
+A measure on ``par('v(x1p)-v(x1n)')`` failed once ``.save`` limited the saved
+vectors, because the expression vector is not saved. The modulator deck
+measures both averages and takes their difference.
+
+3.3 Loop-gain operating point
+-----------------------------
+
+With the clocks held static, the summing nodes and the switched-capacitor
+CMFB nodes have no DC path, and the operating point of the loop benches
+failed. The benches add 1 GH paths that are open above 10 Hz and hold the
+operating point that the clocked CMFB reaches (within 0.1 mV of a 60-cycle
+clocked transient at typical).
+
+3.4 Phase wrap
+--------------
+
+A continuous-phase measure read margins near -272 and 443 degrees at some
+corners. The loop benches now take the principal phase, and a margin above
+180 degrees is reported as negative.
+
+3.5 ngspice syntax
+------------------
+
+A device parameter named ``ln`` clashed with ngspice's ``ln()`` function and
+stopped the netlist, and a ``*`` in the middle of a line is not a comment.
+Parameters were renamed and inline comments use ``$``.

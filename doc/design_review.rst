@@ -1,0 +1,156 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+=============================
+bohea-shaper design review
+=============================
+
+1 Findings of the plan
+======================
+
+The plan was read against the specification before any circuit was drawn, and
+each finding below was fixed in the plan before design started. The table gives
+the failing case, its severity, the fix, the run or test that shows it and its
+status after the first transistor cut. Figures marked schematic come from
+``signoff sim signoff/modulator.toml BENCH --corner CORNER`` on the schematic
+netlists, with estimated wire loads and no extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R1
+     - The 0.6 V step at the slow corner with gm1 of 1.1 mS and a 200 uA tail
+       settles to 200 to 500 uV, because the constant-gm bias loses about
+       10 % of gm, the MIM load grows 10 % and the output first slews.
+     - serious
+     - gm1 of at least 1.4 mS at the slow corner, 300 uA tail, 200 uA
+       cascode branches, and a window from the rise of φ2d to the fall of φ2.
+     - integrator1_step at slow (row integrator1_settling), analog_power
+     - see section 3
+   * - R2
+     - ota1 holding x1 in φ1 has β near 0.93 and about 1.3 pF of load, so its
+       crossover is 2.7 times higher than in φ2 and a 65 degree design in φ2
+       keeps about 40 degrees in φ1.
+     - serious
+     - The loop benches break each loop in both phase networks and print the
+       lower margin, for the differential and the common-mode loop.
+     - ota1_loop and ota2_loop at every corner
+     - met on the schematic at every corner (section 3)
+   * - R3
+     - A 1 kHz tone falls on bin 5.33 of a 65536-point FFT, so window leakage
+       sets a floor near 90 dB and the 88 dB row would be decided by the
+       window.
+     - serious
+     - A coherent tone on bin 5 (937.5 Hz) under a periodic Hann window, DC
+       bins 0 to 2 left out, tone bins 3 to 7.
+     - tests/test_spectrum.py (clean tone above 130 dB, known white noise
+       within 0.2 dB, a tone between bins reads low)
+     - FFT built and tested; the model bench is not built yet
+   * - R4
+     - A start-up time measured from the start of a 100 us ramp reads near
+       90 us, and from its end it can be negative.
+     - moderate
+     - start_time_us runs from avdd reaching 90 % until every bias current is
+       within 2 % of final, 0 when already there, 1000 when a final value is
+       more than 20 % off design.
+     - bias_startup at ramp_us 1 and 100, every corner; the planted fault
+       bias_startup_open
+     - met on the schematic at every corner
+   * - R5
+     - The in-band quantization noise of the first-pass loop is about
+       -102 dBFS, not -108 dBFS, because the in-band gain of the NTF is
+       1/D(1).
+     - moderate
+     - The noise is taken from the nonlinear loop simulation in ntf.py after
+       the gain iteration, and flicker noise gets its own 2 uV share.
+     - ``python3 model/ntf.py`` prints the noise at -3 dBFS
+     - printed, see section 2; the .noise runs and the model are not built yet
+   * - R6
+     - The smallest MIM models at 2.13 fF, so a plain unit step is 0.213 %,
+       and a sign-only search leaves up to a whole step on one side.
+     - moderate
+     - A branch is the smallest unit in series with about 17 fF, its middle
+       node reset to vcm in φ1, and the search threshold is offset by half a
+       step.
+     - integrator1_trim on the schematic; model_trim on extracted
+       capacitances (not built yet)
+     - trim array built; the threshold sign is corrected by S1 below
+   * - R7
+     - About 22 runs of 288 cycles at 10 to 30 minutes each would take 50 to
+       150 minutes of CI on 8 cores.
+     - serious
+     - A run of 288 cycles should take under 8 minutes of one core, saving
+       only the bits and one analog mean.
+     - the CPU time of the modulator run at typical and the wall time of
+       ``.ci/run``
+     - see section 3
+
+2 Findings of the second reading
+================================
+
+A second reading of the plan and the specification raised four more cases.
+Each was run in the shortest simulation that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - S1
+     - A higher code adds Cref and lowers the count difference, so keeping a
+       bit while the difference exceeds 8192 + 8 leaves an exact part at code
+       15 (+0.19 %), and in general at +0.10 to +0.29 %.
+     - serious
+     - Keep a bit while the difference exceeds 8192 - 8. A part with exact
+       gain at code 16 must return code 16.
+     - tests/test_trim_search.py on the count model (code 16 returned with
+       8192 - 8, code 15 with 8192 + 8)
+     - held and fixed in the count model; trim_ctrl is not built yet and is
+       pending with this rule
+   * - S2
+     - The rows that the specification sets on the extracted layout are judged
+       on the schematic, and no configuration gates DRC or LVS. An extracted
+       integrator1 also closes Cint around ota1, so ota1_loop could not open
+       the loop.
+     - serious
+     - A configuration of kind analog for integrator1 that runs ota1_loop and
+       integrator1_step on its extraction, with DRC and LVS, and layout pins
+       at which the ota1 loop can be opened.
+     - the integrator1 layout (not built yet)
+     - not built yet, pending
+   * - S3
+     - No transistor run used chop high or a trim code other than 16, so a
+       chop steering that samples inp in both phases or a trim bit that never
+       reaches the array would pass every row.
+     - serious
+     - A short transistor bench drives trim and chop through levelshift and
+       checks the charge per cycle of integrator1 for both chop states and for
+       each trim bit.
+     - integrator1_trim at every corner
+     - see section 3
+   * - S4
+     - The settling error is taken against a settled value that the clocked
+       run never reaches, so a slow OTA can read small or even zero.
+     - moderate
+     - The settled value comes from a second run of the same step with the
+       clock slowed so that φ2 lasts at least 100 ns.
+     - integrator1_step
+     - fixed in the bench
+
+3 Status of the first cut
+=========================
+
+This section is completed from the runs listed in README.md.
