@@ -12,7 +12,7 @@ all: modulator
 
 # transistor modulator at typical, DC inputs of the locked rows
 modulator:
-	$(SIGNOFF) sim signoff/modulator.toml modulator --corner $(CORNER)
+	$(SIGNOFF) sim signoff/modulator.toml modulator --corner $(CORNER) --samples 0
 
 coefficients:
 	$(PYTHON) model/ntf.py --write

@@ -86,9 +86,12 @@ vinn_src inn_s 0 {vcm - vin/2}
 rinp inp_s inp 600
 rinn inn_s inn 600
 
-* d pattern HHHLHHHHHHLHHH in the warm-up, then low on the step, changing
-* 10 ns into phase 1. x1 starts at -0.23 V, stays within -0.6 V to +0.1 V and
-* reaches -0.30 V before the step, so the 0.6 V step ends near +0.30 V.
+* d follows HHHLHHHHHHLHHH in the warm-up and is low on the step, changing
+* 10 ns into phase 1. x1 starts at -0.23 V and stays within -0.6 V to +0.1 V,
+* so the step starts near -0.3 V and ends near +0.3 V, in the middle of the
+* swing. The first cycles run while the common-mode loops recover and lose a
+* little of their steps, so the start (x1_start) lies between -0.30 V and
+* -0.21 V across the corners.
 vd_src  d_s  0 pwl(0 {vdd}
 + {delay + 3*period + 10n} {vdd} {delay + 3*period + 11n} 0
 + {delay + 4*period + 10n} 0 {delay + 4*period + 11n} {vdd}

@@ -24,6 +24,11 @@ rrefp vrefp_s vrefp 10
 rrefn vrefn_s vrefn 10
 rcm   vcm_s   vcm   10
 
+* decoupling at the pins, as on the board
+cdrefp vrefp 0 1n
+cdrefn vrefn 0 1n
+cdcm   vcm   0 1n
+
 * differential input through 600 ohm per side
 vinp_src inp_s 0 pwl(0 0 1u {1.5 + vin/2})
 vinn_src inn_s 0 pwl(0 0 1u {1.5 - vin/2})
@@ -51,25 +56,27 @@ cbclk bit_clk   0 20f
 
 * run options
 * The density of ones is a count, so the deck loosens the tolerances that the
-* other benches keep tight. Trapezoidal integration at reltol 1e-3 takes about
-* 30 % less CPU time than gear. abstol is raised to 100 pA because at 1 pA the
-* Newton iteration fails to converge at the reference pins, where the leakage
-* of four large transmission gates meets a 10 ohm source. trtol above its
-* default and reltol 2e-3 both stopped runs with a timestep too small.
-.option reltol=1e-3 abstol=1e-10 method=trap
+* other benches keep tight. At reltol 2e-3 gear takes about 15 CPU minutes
+* for 288 cycles. abstol is raised to 100 pA because at 1 pA the iteration
+* fails to converge at the reference pins. Trapezoidal integration was about
+* 30 % faster but stopped on a timestep too small at vrefp in one run of three.
+.option reltol=2e-3 abstol=1e-10
 
 * Bits 32 to 287 after the clock starts: 2 us + 32 and + 288 periods.
 .tran 5n 25.5u
-.save v(bitstream) v(bit_clk) i(vavdd) v(xdut.x1p) v(xdut.x1n)
-.meas tran avdd_current avg i(vavdd) from=4.6042u to=25.4375u
-.meas tran analog_power_mw param='-avdd_current*vdd*1e3'
-.meas tran x1p_mean avg v(xdut.x1p) from=4.6042u to=25.4375u
-.meas tran x1n_mean avg v(xdut.x1n) from=4.6042u to=25.4375u
-.meas tran x1_mean_mv param='(x1p_mean-x1n_mean)*1e3'
+.save v(bitstream) v(bit_clk) v(avdd) i(vavdd) v(xdut.x1p) v(xdut.x1n)
 
 .control
 set wr_singlescale
 run
+meas tran avdd_current avg i(vavdd) from=4.6042u to=25.4375u
+meas tran avdd_level avg v(avdd) from=4.6042u to=25.4375u
+meas tran x1p_mean avg v(xdut.x1p) from=4.6042u to=25.4375u
+meas tran x1n_mean avg v(xdut.x1n) from=4.6042u to=25.4375u
+let analog_power_mw = -avdd_current*avdd_level*1e3
+let x1_mean_mv = (x1p_mean - x1n_mean)*1e3
+echo "analog_power_mw = $&analog_power_mw"
+echo "x1_mean_mv = $&x1_mean_mv"
 wrdata bits.txt v(bit_clk) v(bitstream)
 .endc
 .end

@@ -64,8 +64,8 @@ ixc_a 0 sense_a dc 0 ac 0
 esrv_a srv_a 0 value={v(i2p_a) - 1.5 + (v(outp_a) + v(outn_a))/2}
 lsrv_a srv_a gate_a 1G
 
-xcintp_a sump_a outp_a cap_cmim w=18.205u l=18.205u
-xcintn_a sumn_a outn_a cap_cmim w=18.205u l=18.205u
+xcintp_a sump_a outp_a cap_cmim w=14.99u l=14.99u
+xcintn_a sumn_a outn_a cap_cmim w=14.99u l=14.99u
 
 * sampling capacitors, bottom plates on the first integrator in phase 1
 xsip1_a x1p bsp_a p1a p1ba avdd 0 tgate
@@ -79,8 +79,8 @@ xtsn1_a tsn_a vcm    p1a 0 nswitch
 xtsn2_a tsn_a sumn_a p2a 0 nswitch
 
 * reference capacitors
-xcrefa_a tra_a bra_a cap_cmim w=10.56u l=10.56u
-xcrefb_a trb_a brb_a cap_cmim w=10.56u l=10.56u
+xcrefa_a tra_a bra_a cap_cmim w=8.42u l=8.42u
+xcrefb_a trb_a brb_a cap_cmim w=8.42u l=8.42u
 xrba1_a vrefn bra_a p1a  0 nswitch
 xrba2_a vrefp bra_a p2ba avdd pswitch
 xrbb1_a vrefp brb_a p1ba avdd pswitch
@@ -120,8 +120,8 @@ ixc_b 0 sense_b dc 0 ac 0
 esrv_b srv_b 0 value={v(i2p_b) - 1.5 + (v(outp_b) + v(outn_b))/2}
 lsrv_b srv_b gate_b 1G
 
-xcintp_b sump_b outp_b cap_cmim w=18.205u l=18.205u
-xcintn_b sumn_b outn_b cap_cmim w=18.205u l=18.205u
+xcintp_b sump_b outp_b cap_cmim w=14.99u l=14.99u
+xcintn_b sumn_b outn_b cap_cmim w=14.99u l=14.99u
 
 * sampling capacitors, bottom plates on the first integrator in phase 1
 xsip1_b x1p bsp_b p1b p1bb avdd 0 tgate
@@ -135,8 +135,8 @@ xtsn1_b tsn_b vcm    p1b 0 nswitch
 xtsn2_b tsn_b sumn_b p2b 0 nswitch
 
 * reference capacitors
-xcrefa_b tra_b bra_b cap_cmim w=10.56u l=10.56u
-xcrefb_b trb_b brb_b cap_cmim w=10.56u l=10.56u
+xcrefa_b tra_b bra_b cap_cmim w=8.42u l=8.42u
+xcrefb_b trb_b brb_b cap_cmim w=8.42u l=8.42u
 xrba1_b vrefn bra_b p1b  0 nswitch
 xrba2_b vrefp bra_b p2bb avdd pswitch
 xrbb1_b vrefp brb_b p1bb avdd pswitch

@@ -12,8 +12,8 @@
 Xota avdd avss sumn sump outp outn vcm p1 p1b p2 p2b ibn ibp ota2
 
 * ------------------------------------------------------------------ integration capacitors
-XCintp sump outp cap_cmim w=18.205u l=18.205u  $ 0.500 pF
-XCintn sumn outn cap_cmim w=18.205u l=18.205u  $ 0.500 pF
+XCintp sump outp cap_cmim w=14.99u l=14.99u  $ 0.340 pF, Cint2 of the coefficient table
+XCintn sumn outn cap_cmim w=14.99u l=14.99u  $ 0.340 pF, Cint2 of the coefficient table
 
 * ------------------------------------------------------------------ input sampling
 * The bottom plates are shorted together in phase 2, so each side moves
@@ -22,7 +22,7 @@ Xsip1 inp bsp p1d p1db avdd avss tgate
 Xsin1 inn bsn p1d p1db avdd avss tgate
 Xsb2  bsp bsn p2d p2db avdd avss tgate
 
-XCsp tsp bsp cap_cmim w=12.855u l=12.855u  $ 0.250 pF, c1 = Cs2/Cint2 = 0.500
+XCsp tsp bsp cap_cmim w=12.855u l=12.855u  $ 0.250 pF, c1 = Cs2/Cint2 = 0.736
 XCsn tsn bsn cap_cmim w=12.855u l=12.855u  $ 0.250 pF
 
 Xtsp1 tsp vcm  p1 avss nswitch
@@ -45,8 +45,8 @@ Xrba2 vrefp bra p2d p2db avdd avss tgate
 Xrbb1 vrefp brb p1d p1db avdd avss tgate
 Xrbb2 vrefn brb p2d p2db avdd avss tgate
 
-XCrefa tra bra cap_cmim w=10.56u l=10.56u  $ 0.169 pF, a2p = 2 Cref2/Cint2 = 0.676
-XCrefb trb brb cap_cmim w=10.56u l=10.56u  $ 0.169 pF
+XCrefa tra bra cap_cmim w=8.42u l=8.42u  $ 0.108 pF, a2p = 2 Cref2/Cint2 = 0.634
+XCrefb trb brb cap_cmim w=8.42u l=8.42u  $ 0.108 pF
 
 Xrta1 tra vcm  p1   avss nswitch
 Xrtap tra sump ptd  avss nswitch

@@ -3,10 +3,16 @@
 * ------------------------------------------------------------------------------
 
 * Currents scale from the 10 uA inputs in units of one finger (10 um PMOS at
-* l = 1 um, 10 um NMOS at l = 2 um). Tail 28 units, each PMOS source 19 and
-* each sink 33, so the sinks carry the tail and both sources. The ibp
+* l = 1 um, 10 um NMOS at l = 2 um). Tail 34 units, each PMOS source 23 and
+* each sink 40, so the sinks carry the tail and both sources. The ibp
 * diode doubles as the CMFB reference vbn. The sink gate cmfb is a port of
 * ota1_core, so a testbench can break the common-mode loop there.
+
+* The tail is set by phase 2 settling rather than by gain. The input and
+* reference charge reaches the summing node through up to 1.7 kohm of source
+* and switch resistance, which stretches the closed-loop time constant from
+* about 2.2 ns to 3.3 ns at the slow corner with a 300 uA tail. The larger
+* tail brings it to 3.1 ns and shortens the slewing that comes first.
 
 * ---------------------------------------------------------------- amplifier
 .subckt ota1_core avdd avss inp inn outp outn cmfb ibn ibp
@@ -20,25 +26,25 @@ XMnq  vcp  ibp  avss avss sg13_hv_nmos w=10u  l=2u   ng=1   $ one unit out of th
 XMpq  vcp  vcp  avdd avdd sg13_hv_pmos w=1.4u l=1u   ng=1   $ weak diode, source Vds 0.35 V
 
 * input pair and tail
-XMt   tail ibn  avdd avdd sg13_hv_pmos w=280u l=1u   ng=28  $ 300 uA tail, Vdsat 0.2 V
-XMi1  fn   inp  tail tail sg13_hv_pmos w=320u l=0.6u ng=32  $ gm 1.8 mS at 150 uA, large area for 1/f
-XMi2  fp   inn  tail tail sg13_hv_pmos w=320u l=0.6u ng=32  $ gm 1.8 mS at 150 uA, large area for 1/f
+XMt   tail ibn  avdd avdd sg13_hv_pmos w=340u l=1u   ng=34  $ 370 uA tail, Vdsat 0.2 V
+XMi1  fn   inp  tail tail sg13_hv_pmos w=320u l=0.6u ng=32  $ gm 2.0 mS at 185 uA, large area for 1/f
+XMi2  fp   inn  tail tail sg13_hv_pmos w=320u l=0.6u ng=32  $ gm 2.0 mS at 185 uA, large area for 1/f
 
 * sinks, fixed part and CMFB part
-XMsn  fn   ibp  avss avss sg13_hv_nmos w=230u l=2u   ng=23  $ 250 uA, l = 2 um for ro and 1/f
-XMsp  fp   ibp  avss avss sg13_hv_nmos w=230u l=2u   ng=23  $ 250 uA, l = 2 um for ro and 1/f
-XMcn  fn   cmfb avss avss sg13_hv_nmos w=100u l=2u   ng=10  $ 10 of 33 units, CMFB share of the sink
-XMcp  fp   cmfb avss avss sg13_hv_nmos w=100u l=2u   ng=10  $ 10 of 33 units, CMFB share of the sink
+XMsn  fn   ibp  avss avss sg13_hv_nmos w=280u l=2u   ng=28  $ 290 uA, l = 2 um for ro and 1/f
+XMsp  fp   ibp  avss avss sg13_hv_nmos w=280u l=2u   ng=28  $ 290 uA, l = 2 um for ro and 1/f
+XMcn  fn   cmfb avss avss sg13_hv_nmos w=120u l=2u   ng=12  $ 12 of 40 units, CMFB share of the sink
+XMcp  fp   cmfb avss avss sg13_hv_nmos w=120u l=2u   ng=12  $ 12 of 40 units, CMFB share of the sink
 
 * NMOS cascodes
-XMkn  outn vcn  fn   avss sg13_hv_nmos w=100u l=1.2u ng=10  $ 200 uA, gm ro 120, Vdsat 0.2 V
-XMkp  outp vcn  fp   avss sg13_hv_nmos w=100u l=1.2u ng=10  $ 200 uA, gm ro 120, Vdsat 0.2 V
+XMkn  outn vcn  fn   avss sg13_hv_nmos w=120u l=1.2u ng=12  $ 250 uA, gm ro 120, Vdsat 0.2 V
+XMkp  outp vcn  fp   avss sg13_hv_nmos w=120u l=1.2u ng=12  $ 250 uA, gm ro 120, Vdsat 0.2 V
 
 * PMOS sources and cascodes
-XMun  un   ibn  avdd avdd sg13_hv_pmos w=190u l=1u   ng=19  $ 200 uA source, Vdsat 0.2 V
-XMup  up   ibn  avdd avdd sg13_hv_pmos w=190u l=1u   ng=19  $ 200 uA source, Vdsat 0.2 V
-XMvn  outn vcp  un   avdd sg13_hv_pmos w=100u l=0.5u ng=10  $ 200 uA cascode, Vdsat 0.2 V
-XMvp  outp vcp  up   avdd sg13_hv_pmos w=100u l=0.5u ng=10  $ 200 uA cascode, Vdsat 0.2 V
+XMun  un   ibn  avdd avdd sg13_hv_pmos w=230u l=1u   ng=23  $ 250 uA source, Vdsat 0.2 V
+XMup  up   ibn  avdd avdd sg13_hv_pmos w=230u l=1u   ng=23  $ 250 uA source, Vdsat 0.2 V
+XMvn  outn vcp  un   avdd sg13_hv_pmos w=120u l=0.5u ng=12  $ 250 uA cascode, Vdsat 0.2 V
+XMvp  outp vcp  up   avdd sg13_hv_pmos w=120u l=0.5u ng=12  $ 250 uA cascode, Vdsat 0.2 V
 
 .ends ota1_core
 
@@ -50,7 +56,7 @@ XMvp  outp vcp  up   avdd sg13_hv_pmos w=100u l=0.5u ng=10  $ 200 uA cascode, Vd
 .subckt ota1_cmfb avdd avss outp outn cmfb vbn vcm p1 p1b p2 p2b
 
 * sense capacitors
-XCcp  cmfb outp cap_cmim w=14u  l=14u                      $ 0.3 pF against 1.1 pF of sink gates
+XCcp  cmfb outp cap_cmim w=14u  l=14u                      $ 0.3 pF against 1.3 pF of sink gates
 XCcn  cmfb outn cap_cmim w=14u  l=14u                      $ 0.3 pF
 
 * sampling capacitors

@@ -16,6 +16,12 @@ XMp a onb b avdd sg13_hv_pmos w=30u l=0.40u ng=6  $ 3x nmos, carries 1.25 V to 2
 XMn a on b avss sg13_hv_nmos w=10u l=0.45u ng=2  $ Ron 650 ohm at 1.5 V, slow corner
 .ends nswitch
 
+* ------------------------------------------------------------------ pswitch
+* PMOS-only switch, used as a load in the loop and clock testbenches.
+.subckt pswitch a b onb avdd
+XMp a onb b avdd sg13_hv_pmos w=30u l=0.40u ng=6  $ same PMOS as the tgate
+.ends pswitch
+
 * ------------------------------------------------------------------ nswitch_small
 * Middle-node reset and hold of a trim group. It is kept small to limit
 * charge injection into nodes of 19 fF to 300 fF.
@@ -29,4 +35,8 @@ XMna out a avss avss sg13_hv_nmos w=2u  l=0.45u ng=1  $ 60 fF of switch gates in
 XMnb out b avss avss sg13_hv_nmos w=2u  l=0.45u ng=1  $ 60 fF of switch gates in 0.3 ns
 XMpa mid a avdd avdd sg13_hv_pmos w=12u l=0.40u ng=2  $ series pair, 3x nmos each
 XMpb out b mid  avdd sg13_hv_pmos w=12u l=0.40u ng=2  $ series pair, 3x nmos each
+* A d edge on XMpb while p2b holds XMpa off kicked the floating mid node about
+* 0.3 V above avdd, and modulator runs stopped on a timestep too small there.
+* 49 fF to avdd holds the node inside the rail.
+XCmid mid  avdd cap_cmim w=5.7u l=5.7u  $ 49 fF against the gate coupling of XMpb
 .ends nor2_hv

@@ -121,3 +121,42 @@ corners. The loop benches now take the principal phase, and a margin above
 A device parameter named ``ln`` clashed with ngspice's ``ln()`` function and
 stopped the netlist, and a ``*`` in the middle of a line is not a comment.
 Parameters were renamed and inline comments use ``$``.
+
+2.6 First-integrator settling at the slow corner
+------------------------------------------------
+
+The first cut of integrator1 settled its 0.6 V step to 174 uV at the slow
+corner and 256 uV at the cold corner (integrator1_step, schematic), against
+100 uV. The error decayed with a 3.3 ns time constant. The charge reaches the
+summing node through about 1.7 kohm on the input side (the 600 ohm source, the
+chop and sampling transmission gates and the top-plate switches), and the
+wrong-way kick at the start of φ2 drives the summing nodes about 0.78 V apart,
+past the linear range of the input pair. Neither the CMFB nor a non-dominant
+pole contributed. Two attempts were made on ota1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Slow (uV)
+     - Cold (uV)
+     - Worst phase margin (deg)
+     - ota1 current (uA)
+   * - 1
+     - tail 28 to 38 units, sources 19 to 25, sinks 33 to 44, cascodes 10 to 13
+       fingers
+     - 39.2
+     - 53.0
+     - 66.7
+     - 986
+   * - 2 (kept)
+     - tail 34 units, sources 23, sinks 40, cascodes 12 fingers
+     - 64.5
+     - 83.2
+     - 67.6
+     - 900
+
+Attempt 2 meets the row at slow and at cold for 0.29 mW less than attempt 1.
+ota1 now takes 2.97 mW at typical, above the 2.6 mW of the plan, and its input
+pair gm is 1.81 mS at the slow corner.
