@@ -87,19 +87,64 @@ The first modulator run, with a 0.5 ns maximum step and gear at reltol 1e-4,
 needed more than 25 CPU minutes for 288 cycles. About 250 accepted steps fall
 in each cycle, most of them within 6 ns of a clock edge, and each Newton
 iteration of the 300 PSP transistors costs about 1.3 ms. The deck now leaves
-the maximum step at 5 ns and runs trapezoidal integration at reltol 1e-3
-with trtol 10. At reltol 2e-3 the run stopped with a timestep too small at the
-first edge of a reference or input node. The recorded CPU time is in the
-README.
+the maximum step at 5 ns and runs gear at reltol 2e-3 with abstol 1e-10,
+which takes about 7.6 minutes at typical. The recorded time is in the README.
 
-3.2 Measures on expressions
+3.2 Timestep too small in modulator runs
+----------------------------------------
+
+Some modulator runs stop with "Timestep too small ... trouble with node vrefp".
+The step collapses to 6e-21 s and the iteration does not recover at any step,
+at a time that is fixed for a given netlist, corner and option set, often 1 to
+3 ns after a clock edge and sometimes during the supply ramp. vrefp is only
+the first free node of the netlist: with vrefp driven directly the same stop
+names the input node. The three attempts below were run with the modulator
+deck at the corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - integration and tolerance settings: gear or trapezoidal, reltol 1e-3 to
+       2e-3, trtol 3 to 15, abstol 1e-12 to 1e-7, more iterations (itl4 100),
+       the KLU solver, rshunt 1e11
+     - no setting ran every case; trtol above its default and trapezoidal
+       integration failed most often; gear at reltol 2e-3 with abstol 1e-10
+       ran the three typical inputs and the cold corner, and stopped at
+       11.6 us (slow, 0.5 Vref) and 2.2 us (fast, 0.5 Vref)
+   * - 2
+     - 10 ohm and 1 nF at each reference and common-mode pin
+     - no change in the rate of stops
+   * - 3
+     - the floating middle node of the two NOR gates that gate the reference
+       top plates, found 0.3 V above avdd at the fast-corner stop, is held by
+       49 fF to avdd
+     - the slow-corner run at 0.5 Vref completes; the fast-corner run at
+       0.5 Vref now stops at 16.1 us instead of 2.2 us
+
+Two further checks were run and not kept. 49 fF at the output of the
+hv inverter in levelshift_down, which swung 0.3 V below dvss and 0.2 V above
+dvdd at the fast-corner stop, moved the stops earlier (0.29 us and 2.2 us), so
+it was taken out again. Replacing the rppd resistor of the bias by an ideal
+resistor, for diagnosis only, removed the stops during the supply ramp but not
+those after clock edges.
+
+In the CI run of this cut the stops fall at cold 0 Vref (15.4 us), fast 0 Vref
+(18.8 us), fast 0.5 Vref (16.1 us) and mismatch sample 2 (2.9 us), and they
+repeat exactly from run to run. The cause is not found yet. The rows whose
+runs still stop stand on the pending list with this note as their reason.
+
+3.3 Measures on expressions
 ---------------------------
 
 A measure on ``par('v(x1p)-v(x1n)')`` failed once ``.save`` limited the saved
 vectors, because the expression vector is not saved. The modulator deck
 measures both averages and takes their difference.
 
-3.3 Loop-gain operating point
+3.4 Loop-gain operating point
 -----------------------------
 
 With the clocks held static, the summing nodes and the switched-capacitor
@@ -108,14 +153,14 @@ failed. The benches add 1 GH paths that are open above 10 Hz and hold the
 operating point that the clocked CMFB reaches (within 0.1 mV of a 60-cycle
 clocked transient at typical).
 
-3.4 Phase wrap
+3.5 Phase wrap
 --------------
 
 A continuous-phase measure read margins near -272 and 443 degrees at some
 corners. The loop benches now take the principal phase, and a margin above
 180 degrees is reported as negative.
 
-3.5 ngspice syntax
+3.6 ngspice syntax
 ------------------
 
 A device parameter named ``ln`` clashed with ngspice's ``ln()`` function and

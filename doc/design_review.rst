@@ -153,4 +153,55 @@ Each was run in the shortest simulation that shows it, where the part exists.
 3 Status of the first cut
 =========================
 
-This section is completed from the runs listed in README.md.
+The figures below come from the run of ``signoff run signoff/modulator.toml``
+that ``make test`` makes, on the schematic netlists with estimated wire loads.
+None comes from an extracted layout yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Figure
+     - Status
+   * - R1
+     - integrator1_step settles to 64.4 uV at the slow corner (3.8 uV
+       at typical, from the attempt runs) after two recorded attempts on ota1; analog power is
+       4.27 mW at typical
+     - met on the schematic
+   * - R2
+     - the lower margin of the two phase networks is 67.6 deg for ota1 and
+       75.8 deg for ota2
+     - met on the schematic
+   * - R3
+     - a clean tone reads above 130 dB and a tone with known white noise within
+       0.2 dB (tests/test_spectrum.py)
+     - FFT met; model bench not built
+   * - R4
+     - start_time_us reads 0 at both ramps and every corner, and the planted
+       fault bias_startup_open reads 1000
+     - met on the schematic
+   * - R5
+     - ntf.py prints -104.6 dBFS after the iteration and -101.3 dBFS for the
+       first-pass coefficients
+     - printed; .noise and the model are pending
+   * - R6
+     - Cref/Cin at code 16 is 1.00003 from the kit's capacitor model, and the
+       measured step is 0.190 to 0.195 % a code at typical
+     - schematic met; extracted ratio pending (layout)
+   * - R7
+     - one 288-cycle run at typical took 472 to 509 s of one core in CI, and the whole of .ci/run about 21 minutes on 8 cores
+     - at the limit; pending as modulator-runtime
+   * - S1
+     - the count model returns code 16 for an exact part with 8192 - 8, and code
+       15 with 8192 + 8
+     - fixed in the model; trim_ctrl pending
+   * - S2
+     - no layout yet
+     - pending
+   * - S3
+     - chop high reads -1.0015 against 1.0014 with chop low, and each trim bit steps
+       by 0.190 to 0.195 % a code at typical (integrator1_trim, every corner)
+     - met on the schematic
+   * - S4
+     - the slowed second run gives the settled value
+     - fixed in the bench

@@ -21,7 +21,58 @@ The analog part `modulator` holds every transistor block. The trim logic `trim_c
 
 ## 2 Results
 
-RESULTS_TABLE
+Every row of the specification is listed below with its limit. The figures come from `signoff run signoff/modulator.toml` (run by `make test`) on the schematic netlists with estimated wire loads, and none yet from an extracted layout. The model and logic rows have no bench yet and stand on the pending list.
+
+| Row | Limit | Typical | Worst, at | Status | Run |
+|---|---|---|---|---|---|
+| ota1_gain, first OTA DC gain | at least 66 dB, extracted | 74.2 dB | 72.8 dB, cold | met on the schematic; extraction pending (layout) | ota1_loop, schematic |
+| ota1_phase_margin, lower of φ1 and φ2 | at least 60 deg, extracted | 70.0 deg | 67.6 deg, fast | met on the schematic; extraction pending (layout) | ota1_loop, schematic |
+| ota1_cm_phase_margin | at least 45 deg | 93.8 deg | 93.0 deg, slow | met | ota1_loop, schematic |
+| integrator1_settling, 0.6 V step in 35 ns | at most 100 uV, slow, extracted | not run (slow only) | 64.4 uV, slow | met on the schematic; extraction pending (layout) | integrator1_step, schematic |
+| ota2_phase_margin | at least 60 deg | 77.6 deg | 75.8 deg, fast | met | ota2_loop, schematic |
+| ota2_cm_phase_margin | at least 45 deg | 75.3 deg | 74.5 deg, cold | met | ota2_loop, schematic |
+| bias_startup, ramp of 1 and 100 us | at most 10 us | 0 us | 0 us, every corner | met | bias_startup, schematic |
+| modulator_typical, density error at 0, 0.5, 0.7 Vref | at most 0.01, typical | 0, 0, 0.0016 | 0.0016 at 0.7 Vref | met | modulator, schematic |
+| modulator_density, density error at 0 and 0.5 Vref | at most 0.01 | 0, 0 | 0.0039, slow at 0.5 Vref, of the runs that finish | pending: 3 of 8 corner runs stop with a timestep too small in ngspice | modulator, schematic |
+| density_mismatch, 5 samples at 0 Vref | at most 0.01, typical | 0 in 4 samples | 0 | pending: sample 2 stops with a timestep too small in ngspice | modulator, schematic |
+| analog_power | at most 5 mW, typical | 4.27 mW | 4.27 mW, typical | met | modulator, schematic |
+| peak_sndr, after trim at 1 kHz | at least 88 dB, model | none | none | pending: the model is not built | model |
+| peak_sndr_stretch | at least 94 dB, model, stretch | none | none | pending: the model is not built | model |
+| dynamic_range_stretch | at least 96 dB, model, stretch | none | none | pending: the model is not built | model |
+| stable_input | at least 0.7 Vref, model | none | none | pending: the model is not built | model |
+| gain_error, after trim over ±3 % | at most 0.3 %, model with extracted capacitances | none | none | pending: the model trim search is not built | model_trim |
+| model_agreement, density at 0 and 0.5 Vref | at most 0.01 | none | none | pending: the model is not built | model_agreement |
+| trim_bench | 0 failures | none | none | pending: trim_ctrl is not built | trim_logic |
+| trim_reset | 0 unknown outputs | none | none | pending: trim_ctrl is not built | trim_logic |
+| trim_setup_slack, trim_hold_slack | at least 0 ns | none | none | pending: trim_ctrl is not built | trim_flow |
+| trim_route | 0 violations | none | none | pending: trim_ctrl is not built | trim_flow |
+
+The project adds its own rows for the trim and chop paths and for the block budgets. They run at every corner on the schematic.
+
+| Row | Limit | Typical | Worst, at | Run |
+|---|---|---|---|---|
+| chop_low_input_gain, input against reference gain, code 16 | 0.99 to 1.01 | 1.0014 | 1.0016, cold | integrator1_trim |
+| chop_high_input_gain | -1.01 to -0.99 | -1.0015 | -1.0018, fast | integrator1_trim |
+| trim_step_code16, trim_step_bit0 to bit3 | 0.15 to 0.23 % a code | 0.190 to 0.195 % | 0.189 to 0.197 % | integrator1_trim |
+| comparator_decision, 1 mV of either sign | at most 10 ns | 0.91 ns | 1.31 ns, slow | comparator_decide |
+| clock_gap_min, clock_gap_max | 1 to 2.5 ns | 1.67 to 1.78 ns | 1.28 ns fast, 2.39 ns slow | clockgen_timing |
+| clock_window_p1, clock_window_p2 | at least 35 ns | 37.2 ns | 35.9 ns, slow | clockgen_timing |
+| levelshift_up, outputs that miss their level | 0 | 0 | 0 | levelshift_check |
+
+One run of the modulator bench (288 cycles at typical) took 472 to 509 s of one core in the CI run, against 480 s in the plan, and the whole of `.ci/run` took about 21 minutes of wall time on 8 cores. Both figures come from the run folders of that CI run.
+
+The loop synthesis of `model/ntf.py` gives the coefficients below (`python3 model/ntf.py`, model). The gain iteration ends at an out-of-band gain of 1.93, not the 1.4 of the specification, because the two requirements cannot both hold for this loop (design failure notes, section 1.1). This stays open on the pending list.
+
+| Quantity | Value |
+|---|---|
+| corner frequency | 0.1452 fs |
+| out-of-band gain | 1.93 |
+| measured comparator gain | 0.996 (assumed 1) |
+| a1, a2, b (unit-scaled loop) | 0.353, 1.215, 0.498 |
+| Cin, Cref, Cint1 | 1 pF, 1 pF, 5.67 pF |
+| Cs2, Cref2, Cint2 | 0.25 pF, 0.108 pF, 0.340 pF |
+| in-band quantization noise, -3 dBFS tone | -104.6 dBFS |
+
 
 ## 3 Set-up
 
