@@ -56,10 +56,9 @@ cbclk bit_clk   0 20f
 
 * run options
 * The density of ones is a count, so the deck loosens the tolerances that the
-* other benches keep tight. At reltol 2e-3 gear takes about 15 CPU minutes
-* for 288 cycles. abstol is raised to 100 pA because at 1 pA the iteration
-* fails to converge at the reference pins. Trapezoidal integration was about
-* 30 % faster but stopped on a timestep too small at vrefp in one run of three.
+* other benches keep tight: gear at reltol 2e-3 takes about 8 CPU minutes for
+* 288 cycles at typical. With abstol at 100 pA runs got further before a
+* timestep-too-small stop than at 1 pA (design failure notes, section 3.2).
 .option reltol=2e-3 abstol=1e-10
 
 * Bits 32 to 287 after the clock starts: 2 us + 32 and + 288 periods.

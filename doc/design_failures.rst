@@ -203,5 +203,5 @@ pole contributed. Two attempts were made on ota1.
      - 900
 
 Attempt 2 meets the row at slow and at cold for 0.29 mW less than attempt 1.
-ota1 now takes 2.97 mW at typical, above the 2.6 mW of the plan, and its input
+ota1 now takes 2.97 mW at typical, above its budget of 2.6 mW, and its input
 pair gm is 1.81 mS at the slow corner.

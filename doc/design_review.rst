@@ -189,7 +189,7 @@ None comes from an extracted layout yet.
        measured step is 0.190 to 0.195 % a code at typical
      - schematic met; extracted ratio pending (layout)
    * - R7
-     - one 288-cycle run at typical took 472 to 509 s of one core in CI, and the whole of .ci/run about 21 minutes on 8 cores
+     - one 288-cycle run at typical took 419 to 509 s of one core over two CI runs, and make test 1128 s on 8 cores
      - at the limit; pending as modulator-runtime
    * - S1
      - the count model returns code 16 for an exact part with 8192 - 8, and code

@@ -37,8 +37,8 @@ Every row of the specification is listed below with its limit. The figures come 
 | density_mismatch, 5 samples at 0 Vref | at most 0.01, typical | 0 in 4 samples | 0 | pending: sample 2 stops with a timestep too small in ngspice | modulator, schematic |
 | analog_power | at most 5 mW, typical | 4.27 mW | 4.27 mW, typical | met | modulator, schematic |
 | peak_sndr, after trim at 1 kHz | at least 88 dB, model | none | none | pending: the model is not built | model |
-| peak_sndr_stretch | at least 94 dB, model, stretch | none | none | pending: the model is not built | model |
-| dynamic_range_stretch | at least 96 dB, model, stretch | none | none | pending: the model is not built | model |
+| peak_sndr_stretch | at least 94 dB, model, stretch | none | none | not measured, a stretch row that gates nothing; the model is not built | model |
+| dynamic_range_stretch | at least 96 dB, model, stretch | none | none | not measured, a stretch row that gates nothing; the model is not built | model |
 | stable_input | at least 0.7 Vref, model | none | none | pending: the model is not built | model |
 | gain_error, after trim over ±3 % | at most 0.3 %, model with extracted capacitances | none | none | pending: the model trim search is not built | model_trim |
 | model_agreement, density at 0 and 0.5 Vref | at most 0.01 | none | none | pending: the model is not built | model_agreement |
@@ -59,7 +59,7 @@ The project adds its own rows for the trim and chop paths and for the block budg
 | clock_window_p1, clock_window_p2 | at least 35 ns | 37.2 ns | 35.9 ns, slow | clockgen_timing |
 | levelshift_up, outputs that miss their level | 0 | 0 | 0 | levelshift_check |
 
-One run of the modulator bench (288 cycles at typical) took 472 to 509 s of one core in the CI run, against 480 s in the plan, and the whole of `.ci/run` took about 21 minutes of wall time on 8 cores. Both figures come from the run folders of that CI run.
+One run of the modulator bench (288 cycles at typical) took 419 to 509 s of one core over two CI runs, against a budget of 480 s, and `make test` took 1128 s of wall time on 8 cores in the second. The run times come from the run folders of those CI runs.
 
 The loop synthesis of `model/ntf.py` gives the coefficients below (`python3 model/ntf.py`, model). The gain iteration ends at an out-of-band gain of 1.93, not the 1.4 of the specification, because the two requirements cannot both hold for this loop (design failure notes, section 1.1). This stays open on the pending list.
 
