@@ -39,15 +39,16 @@ loop. The design follows the iteration, and the in-band quantization noise at
 The first OTA sizing gave the NMOS sinks and PMOS sources 0.25 V of Vds at
 L = 1 um, where the hv NMOS has a gds/Id near 0.4 per volt, and the DC gain
 fell far short of 72 dB. The sinks now run at L = 2 um with 0.4 V of Vds and
-the NMOS cascodes at L = 1.2 um, for 74.8 dB at typical.
+the NMOS cascodes at L = 1.2 um, for 74.8 dB at typical in ota1_loop on the
+schematic. The later settling fix (2.6) left it at 74.2 dB.
 
 2.2 Bias spread over the corners
 --------------------------------
 
 The constant-gm current falls about 22 % from typical to the cold corner. The
 reference is centred at 10.9 uA at typical, so that the cold corner reads
-8.4 uA (-15 %) and the fast corner 11.3 uA (+13 %), inside the 20 % that
-bias_startup accepts. The margin at cold is thin.
+8.4 uA (-15 %) and the fast corner 11.3 uA (+13 %) in bias_startup on the
+schematic, inside the 20 % that the bench accepts. The margin at cold is thin.
 
 2.3 Comparator hysteresis from the SR latch
 -------------------------------------------
