@@ -8,9 +8,40 @@ from pathlib import Path
 
 import numpy as np
 
-CLOCK_START = 2e-6
-FIRST_BIT = 32
-BIT_COUNT = 256
+WINDOW_KEYS = ("clock_start", "first_bit", "bit_count")
+
+
+def read_window(path):
+    """Clock start in seconds, first counted bit and bit count, as the deck wrote them."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no window file {path}")
+    window = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] not in WINDOW_KEYS:
+            raise RuntimeError(f"{path}:{number}: not a window line: {line.strip()!r}")
+        if words[0] in window:
+            raise RuntimeError(f"{path}:{number}: {words[0]} given twice")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise RuntimeError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not np.isfinite(value) or value < 0:
+            raise RuntimeError(f"{path}:{number}: {words[0]} out of range: {words[1]}")
+        window[words[0]] = value
+    missing = [key for key in WINDOW_KEYS if key not in window]
+    if missing:
+        raise RuntimeError(f"{path}: no {', '.join(missing)}")
+    for key in ("first_bit", "bit_count"):
+        if window[key] != int(window[key]):
+            raise RuntimeError(f"{path}: {key} is not a whole number: {window[key]}")
+        window[key] = int(window[key])
+    if window["bit_count"] == 0:
+        raise RuntimeError(f"{path}: bit_count is 0")
+    return window
 
 
 def read_waveforms(path):
@@ -51,13 +82,13 @@ def rising_edges(time, signal, threshold, after):
     return edges[edges > after]
 
 
-def sampled_bits(time, bit_clk, bitstream, dvdd, clock_start=CLOCK_START):
+def sampled_bits(time, bit_clk, bitstream, dvdd, clock_start):
     edges = rising_edges(time, bit_clk, dvdd / 2, clock_start)
     levels = np.interp(edges, time, bitstream)
     return (levels > dvdd / 2).astype(int)
 
 
-def density_error(bits, vin, first=FIRST_BIT, count=BIT_COUNT):
+def density_error(bits, vin, first, count):
     if len(bits) < first + count:
         raise RuntimeError(f"only {len(bits)} bits, {first + count} needed")
     window = bits[first:first + count]
@@ -79,10 +110,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vin = environment_number("SIGNOFF_VIN")
     dvdd = environment_number("SIGNOFF_DVDD")
+    window = read_window(folder / "window.txt")
     time, bit_clk, bitstream = read_waveforms(folder / "bits.txt")
-    bits = sampled_bits(time, bit_clk, bitstream, dvdd)
-    density, error = density_error(bits, vin)
-    print(f"ones_counted = {int(round(density * BIT_COUNT))}")
+    bits = sampled_bits(time, bit_clk, bitstream, dvdd, window["clock_start"])
+    density, error = density_error(bits, vin, window["first_bit"], window["bit_count"])
+    print(f"ones_counted = {int(round(density * window['bit_count']))}")
     print(f"density_of_ones = {density:.6f}")
     print(f"density_error = {error:.6f}")
 

@@ -3,7 +3,9 @@ integrator1_step
 * integrator1_step.sp  first-integrator settling on its largest step
 * ------------------------------------------------------------------------------
 
+.include ../circuits/integrator1_leaf.spice
 .include ../circuits/integrator1.spice
+.include ../circuits/integrator2_leaf.spice
 .include ../circuits/integrator2.spice
 
 * Integrating and switched-capacitor nodes have no DC path, so the operating

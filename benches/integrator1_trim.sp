@@ -3,7 +3,9 @@ integrator1_trim
 * integrator1_trim.sp  input and reference gains against trim and chop
 * ------------------------------------------------------------------------------
 
+.include ../circuits/integrator1_leaf.spice
 .include ../circuits/integrator1.spice
+.include ../circuits/integrator2_leaf.spice
 .include ../circuits/integrator2.spice
 
 * Integrating and switched-capacitor nodes have no DC path, so the operating

@@ -2,13 +2,27 @@ whole modulator on transistors at a DC input
 * ------------------------------------------------------------------------------
 * modulator.sp  density of ones and analog power at a DC input
 * ------------------------------------------------------------------------------
+.include ../circuits/integrator1_leaf.spice
 .include ../circuits/integrator1.spice
+.include ../circuits/integrator2_leaf.spice
 .include ../circuits/integrator2.spice
 .include ../circuits/modulator.spice
 
 .param vin=0
 .param period=81.3802083n
+
+* counting window, read back by density.py from window.txt
 .param clock_start=2u
+.param first_bit=32
+.param bit_count=256
+.param window_start={clock_start + first_bit*period}
+.param window_stop={clock_start + (first_bit + bit_count)*period}
+.csparam vdd={vdd}
+.csparam clock_start={clock_start}
+.csparam first_bit={first_bit}
+.csparam bit_count={bit_count}
+.csparam window_start={window_start}
+.csparam window_stop={window_stop}
 
 * supplies ramp in 1 us
 vavdd avdd 0 pwl(0 0 1u {vdd})
@@ -55,27 +69,40 @@ cbit  bitstream 0 20f
 cbclk bit_clk   0 20f
 
 * run options
-* The density of ones is a count, so the deck loosens the tolerances that the
-* other benches keep tight: gear at reltol 2e-3 takes about 8 CPU minutes for
-* 288 cycles at typical. With abstol at 100 pA runs got further before a
-* timestep-too-small stop than at 1 pA (design failure notes, section 3.2).
-.option reltol=2e-3 abstol=1e-10
+* KLU is set here alone, because it breaks .noise in the benches that keep the
+* configuration's options. The figure is a count, so the tolerance is the
+* loosest at which every corner and mismatch run completes: reltol 2.5e-4
+* through the supply ramp, where 5e-4 stopped the cold corner, and 5e-4 from
+* 1.8 us on. Looser runs stop when PSP103 returns a NaN for a Newton iterate
+* far from the solution (design failure notes, section 3.3).
+.param ramp_reltol=2.5e-4
+.param clocked_reltol=5e-4
+.param settled_time=1.8u
+.csparam clocked_reltol={clocked_reltol}
+.csparam settled_time={settled_time}
+.option klu reltol={ramp_reltol}
 
-* Bits 32 to 287 after the clock starts: 2 us + 32 and + 288 periods.
-.tran 5n 25.5u
-.save v(bitstream) v(bit_clk) v(avdd) i(vavdd) v(xdut.x1p) v(xdut.x1n)
+.tran 5n {window_stop + period}
+.save v(bitstream) v(bit_clk) i(vavdd) v(xdut.x1p) v(xdut.x1n)
 
 .control
 set wr_singlescale
+stop when time > $&settled_time
 run
-meas tran avdd_current avg i(vavdd) from=4.6042u to=25.4375u
-meas tran avdd_level avg v(avdd) from=4.6042u to=25.4375u
-meas tran x1p_mean avg v(xdut.x1p) from=4.6042u to=25.4375u
-meas tran x1n_mean avg v(xdut.x1n) from=4.6042u to=25.4375u
-let analog_power_mw = -avdd_current*avdd_level*1e3
+delete all
+option reltol=$&clocked_reltol
+resume
+meas tran avdd_current avg i(vavdd) from=$&window_start to=$&window_stop
+meas tran x1p_mean avg v(xdut.x1p) from=$&window_start to=$&window_stop
+meas tran x1n_mean avg v(xdut.x1n) from=$&window_start to=$&window_stop
+let analog_power_mw = -avdd_current*vdd*1e3
 let x1_mean_mv = (x1p_mean - x1n_mean)*1e3
 echo "analog_power_mw = $&analog_power_mw"
 echo "x1_mean_mv = $&x1_mean_mv"
+echo "clock_start $&clock_start" > window.txt
+echo "first_bit $&first_bit" >> window.txt
+echo "bit_count $&bit_count" >> window.txt
 wrdata bits.txt v(bit_clk) v(bitstream)
+rusage totaltime
 .endc
 .end

@@ -2,17 +2,19 @@ ota2 loop gain in its integrating and holding phase networks
 * ------------------------------------------------------------------------------
 * ota2_loop.sp  ota2 margins and gain on its real loads
 * ------------------------------------------------------------------------------
+.include ../circuits/bias.spice
 .include ../circuits/ota1.spice
 .include ../circuits/ota2.spice
 .include ../circuits/switches.spice
 .include ../circuits/comparator.spice
+.include ../circuits/integrator2_leaf.spice
 
 * Copy a holds the phase 1 network and copy b the phase 2 network, each with
 * its own bias, so both are measured in the same two AC runs. The loops are
 * broken by Tian's method (Tian et al., Striving for Small-Signal Stability,
-* IEEE Circuits and Devices Magazine, 2001): the differential probes sit at the
-* OTA outputs and the common-mode probe between the CMFB network and the sink
-* gates.
+* IEEE Circuits and Devices Magazine, 2001): the differential probes sit
+* between otap/otan and outp/outn of the leaf and the common-mode probe
+* between cmsense and cmgate.
 
 * ---------------------------------------------------------------- supplies
 vavdd  avdd  0 {vdd}
@@ -24,13 +26,27 @@ vcm_src   vcm_s   0 1.5
 rrefp vrefp_s vrefp 10
 rrefn vrefn_s vrefn 10
 rcm   vcm_s   vcm   10
+
 * first integrator outputs at rest
 vx1_src x1_s 0 1.5
 rx1p x1_s x1p 600
 rx1n x1_s x1n 600
 
+* ---------------------------------------------------------------- static controls
+* d high
+vd     d     0 {vdd}
+vdb    db    0 0
+
+* ---------------------------------------------------------------- DC paths
+* Static phases leave inner nodes of the leaves without a DC path (the NOR
+* stack nodes in phase 1, the trim middle nodes and the sampling bottom plates
+* in phase 2), and no port reaches them. 10 Gohm on every node, as in the
+* integrator benches, solves the operating point and is open at the loop
+* crossovers.
+.option rshunt=1e10
+
 * ---------------------------------------------------------------- static phases
-* copy a in phase 1
+* copy a in phase 1, the delayed phases equal to the plain ones
 vp1a   p1a_s   0 {vdd}
 vp1ba  p1ba_s  0 0
 vp2a   p2a_s   0 0
@@ -40,7 +56,7 @@ rp1ba  p1ba_s  p1ba  50
 rp2a   p2a_s   p2a   50
 rp2ba  p2ba_s  p2ba  50
 
-* copy b in phase 2, with d high
+* copy b in phase 2
 vp1b   p1b_s   0 0
 vp1bb  p1bb_s  0 {vdd}
 vp2b   p2b_s   0 {vdd}
@@ -53,51 +69,29 @@ rp2bb  p2bb_s  p2bb  50
 * ---------------------------------------------------------------- copy a, phase 1
 xbias_a avdd 0 i1n_a i1p_a i2n_a i2p_a bias
 
-xcore_a avdd_a 0 sumn_a sump_a coutp_a coutn_a gate_a i2n_a i2p_a ota2_core
+xint2_a avdd_a 0 x1p x1n vrefp vrefn vcm outp_a outn_a
++ p1a p1ba p1a p1ba p2a p2ba p2a p2ba d db i2n_a i2p_a
++ coutp_a coutn_a sense_a gate_a sump_a sumn_a integrator2_leaf
+
+* loop-break probes
 vxp_a coutp_a outp_a dc 0 ac 0
 vxn_a coutn_a outn_a dc 0 ac 0
 ixp_a 0 coutp_a dc 0 ac 0
 ixn_a 0 coutn_a dc 0 ac 0
-xcmfb_a avdd_a 0 outp_a outn_a sense_a i2p_a vcm p1a p1ba p2a p2ba ota2_cmfb
 vxc_a sense_a gate_a dc 0 ac 0
 ixc_a 0 sense_a dc 0 ac 0
+
+* The clocked CMFB settles where its sampling capacitors carry vcm - vbn,
+* so the servo holds exactly that at DC and is open above a few hertz.
 esrv_a srv_a 0 value={v(i2p_a) - 1.5 + (v(outp_a) + v(outn_a))/2}
 lsrv_a srv_a gate_a 1G
-
-xcintp_a sump_a outp_a cap_cmim w=14.99u l=14.99u
-xcintn_a sumn_a outn_a cap_cmim w=14.99u l=14.99u
-
-* sampling capacitors, bottom plates on the first integrator in phase 1
-xsip1_a x1p bsp_a p1a p1ba avdd 0 tgate
-xsin1_a x1n bsn_a p1a p1ba avdd 0 tgate
-xsb2_a  bsp_a bsn_a p2a p2ba avdd 0 tgate
-xcsp_a tsp_a bsp_a cap_cmim w=12.855u l=12.855u
-xcsn_a tsn_a bsn_a cap_cmim w=12.855u l=12.855u
-xtsp1_a tsp_a vcm    p1a 0 nswitch
-xtsp2_a tsp_a sump_a p2a 0 nswitch
-xtsn1_a tsn_a vcm    p1a 0 nswitch
-xtsn2_a tsn_a sumn_a p2a 0 nswitch
-
-* reference capacitors
-xcrefa_a tra_a bra_a cap_cmim w=8.42u l=8.42u
-xcrefb_a trb_a brb_a cap_cmim w=8.42u l=8.42u
-xrba1_a vrefn bra_a p1a  0 nswitch
-xrba2_a vrefp bra_a p2ba avdd pswitch
-xrbb1_a vrefp brb_a p1ba avdd pswitch
-xrbb2_a vrefn brb_a p2a  0 nswitch
-xrta1_a tra_a vcm    p1a  0 nswitch
-xrtap_a tra_a sump_a 0 0 nswitch
-xrtan_a tra_a sumn_a 0     0 nswitch
-xrtb1_a trb_a vcm    p1a  0 nswitch
-xrtbn_a trb_a sumn_a 0 0 nswitch
-xrtbp_a trb_a sump_a 0     0 nswitch
 
 * DC paths that the static clocks leave open, a short at DC and open above 10 Hz
 lfbp_a outp_a sump_a 1G
 lfbn_a outn_a sumn_a 1G
 
 * comparator and wiring, estimated
-xcmp_a avdd 0 outp_a outn_a p1a p1ba p2a p2ba d_a db_a comparator
+xcmp_a avdd 0 outp_a outn_a p1a p1ba p2a p2ba cd_a cdb_a comparator
 cwp_a outp_a 0 0.05p
 cwn_a outn_a 0 0.05p
 
@@ -109,56 +103,27 @@ ll1_a l1s_a l1g_a 1G
 * ---------------------------------------------------------------- copy b, phase 2
 xbias_b avdd 0 i1n_b i1p_b i2n_b i2p_b bias
 
-xcore_b avdd_b 0 sumn_b sump_b coutp_b coutn_b gate_b i2n_b i2p_b ota2_core
+xint2_b avdd_b 0 x1p x1n vrefp vrefn vcm outp_b outn_b
++ p1b p1bb p1b p1bb p2b p2bb p2b p2bb d db i2n_b i2p_b
++ coutp_b coutn_b sense_b gate_b sump_b sumn_b integrator2_leaf
+
 vxp_b coutp_b outp_b dc 0 ac 0
 vxn_b coutn_b outn_b dc 0 ac 0
 ixp_b 0 coutp_b dc 0 ac 0
 ixn_b 0 coutn_b dc 0 ac 0
-xcmfb_b avdd_b 0 outp_b outn_b sense_b i2p_b vcm p1b p1bb p2b p2bb ota2_cmfb
 vxc_b sense_b gate_b dc 0 ac 0
 ixc_b 0 sense_b dc 0 ac 0
+
 esrv_b srv_b 0 value={v(i2p_b) - 1.5 + (v(outp_b) + v(outn_b))/2}
 lsrv_b srv_b gate_b 1G
 
-xcintp_b sump_b outp_b cap_cmim w=14.99u l=14.99u
-xcintn_b sumn_b outn_b cap_cmim w=14.99u l=14.99u
-
-* sampling capacitors, bottom plates on the first integrator in phase 1
-xsip1_b x1p bsp_b p1b p1bb avdd 0 tgate
-xsin1_b x1n bsn_b p1b p1bb avdd 0 tgate
-xsb2_b  bsp_b bsn_b p2b p2bb avdd 0 tgate
-xcsp_b tsp_b bsp_b cap_cmim w=12.855u l=12.855u
-xcsn_b tsn_b bsn_b cap_cmim w=12.855u l=12.855u
-xtsp1_b tsp_b vcm    p1b 0 nswitch
-xtsp2_b tsp_b sump_b p2b 0 nswitch
-xtsn1_b tsn_b vcm    p1b 0 nswitch
-xtsn2_b tsn_b sumn_b p2b 0 nswitch
-
-* reference capacitors
-xcrefa_b tra_b bra_b cap_cmim w=8.42u l=8.42u
-xcrefb_b trb_b brb_b cap_cmim w=8.42u l=8.42u
-xrba1_b vrefn bra_b p1b  0 nswitch
-xrba2_b vrefp bra_b p2bb avdd pswitch
-xrbb1_b vrefp brb_b p1bb avdd pswitch
-xrbb2_b vrefn brb_b p2b  0 nswitch
-xrta1_b tra_b vcm    p1b  0 nswitch
-xrtap_b tra_b sump_b p2b 0 nswitch
-xrtan_b tra_b sumn_b 0     0 nswitch
-xrtb1_b trb_b vcm    p1b  0 nswitch
-xrtbn_b trb_b sumn_b p2b 0 nswitch
-xrtbp_b trb_b sump_b 0     0 nswitch
-
-* DC paths that the static clocks leave open, a short at DC and open above 10 Hz
 lfbp_b outp_b sump_b 1G
 lfbn_b outn_b sumn_b 1G
-lbs_b bsp_b vcm 1G
 
-* comparator and wiring, estimated
-xcmp_b avdd 0 outp_b outn_b p1b p1bb p2b p2bb d_b db_b comparator
+xcmp_b avdd 0 outp_b outn_b p1b p1bb p2b p2bb cd_b cdb_b comparator
 cwp_b outp_b 0 0.05p
 cwn_b outn_b 0 0.05p
 
-* ota1 as the load of the first bias pair, in unity gain
 xl1_b avdd 0 l1a_b l1b_b l1b_b l1a_b l1g_b i1n_b i1p_b ota1_core
 el1_b l1s_b 0 value={v(i1p_b) - 1.5 + (v(l1a_b) + v(l1b_b))/2}
 ll1_b l1s_b l1g_b 1G
@@ -167,13 +132,18 @@ ll1_b l1s_b l1g_b 1G
 .control
 op
 set opplot = $curplot
-let gm_a = @n.xcore_a.xmi1.nsg13_hv_pmos[gm]
-let gm_b = @n.xcore_b.xmi1.nsg13_hv_pmos[gm]
 let iota = -i(vdut_b)
-let cmfb_a = v(gate_a)
 let cmfb_b = v(gate_b)
 let ocm_a = (v(outp_a) + v(outn_a))/2
 let ocm_b = (v(outp_b) + v(outn_b))/2
+let vod_a = v(outp_a) - v(outn_a)
+let vod_b = v(outp_b) - v(outn_b)
+let vlo_a = ocm_a - abs(vod_a)/2
+let vlo_b = ocm_b - abs(vod_b)/2
+let vhi_a = ocm_a + abs(vod_a)/2
+let vhi_b = ocm_b + abs(vod_b)/2
+let vomin = (vlo_a + vlo_b - abs(vlo_a - vlo_b))/2
+let vomax = (vhi_a + vhi_b + abs(vhi_a - vhi_b))/2
 
 * run 1, voltage injection
 alter vxp_a acmag=1
@@ -286,15 +256,27 @@ echo "cm_pm_phi1_deg = $&cpm1"
 echo "cm_pm_phi2_deg = $&cpm2"
 let fc1 = fc_phi1/1e6
 let fc2 = fc_phi2/1e6
-let gm_ms = {$opplot}.gm_b*1e3
 let iota_ua = {$opplot}.iota*1e6
 let cmfb_v = {$opplot}.cmfb_b
 let ocm_v = {$opplot}.ocm_b
 echo "crossover_phi1_mhz = $&fc1"
 echo "crossover_phi2_mhz = $&fc2"
-echo "input_gm_ms = $&gm_ms"
 echo "supply_current_ua = $&iota_ua"
 echo "cmfb_node_v = $&cmfb_v"
 echo "output_cm_v = $&ocm_v"
+
+* operating point of both copies
+let ocm1 = {$opplot}.ocm_a
+let ocm2 = {$opplot}.ocm_b
+let vod1 = {$opplot}.vod_a*1e3
+let vod2 = {$opplot}.vod_b*1e3
+let vomin_v = {$opplot}.vomin
+let vomax_v = {$opplot}.vomax
+echo "output_cm_phi1_v = $&ocm1"
+echo "output_cm_phi2_v = $&ocm2"
+echo "output_diff_phi1_mv = $&vod1"
+echo "output_diff_phi2_mv = $&vod2"
+echo "output_min_v = $&vomin_v"
+echo "output_max_v = $&vomax_v"
 .endc
 .end

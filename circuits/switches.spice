@@ -17,7 +17,7 @@ XMn a on b avss sg13_hv_nmos w=10u l=0.45u ng=2  $ Ron 650 ohm at 1.5 V, slow co
 .ends nswitch
 
 * ------------------------------------------------------------------ pswitch
-* PMOS-only switch, used as a load in the loop and clock testbenches.
+* PMOS-only switch, a gate load in the clock testbench.
 .subckt pswitch a b onb avdd
 XMp a onb b avdd sg13_hv_pmos w=30u l=0.40u ng=6  $ same PMOS as the tgate
 .ends pswitch

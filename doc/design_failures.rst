@@ -28,7 +28,11 @@ comparator's decision, so scaling the coefficients cannot change the measured
 gain, and only fc can. The two requirements cannot hold together for this
 loop. The design follows the iteration, and the in-band quantization noise at
 -3 dBFS falls from -101.3 dBFS at the first pass to -104.6 dBFS
-(``python3 model/ntf.py``). The conflict is kept open in the README.
+(``python3 model/ntf.py``). ntf.py also prints at every step the
+out-of-band gain that the loop realises with its measured gain K,
+1/|1 + K·H(-1)|: 2.085 at the first pass and 1.927 at the end, and between
+1.92 and 2.09 at every step, so holding the design at 1.4 would not make the
+loop gentler. The conflict stays open on the pending list as unmet.
 
 2 Circuits
 ==========
@@ -78,6 +82,45 @@ reference switches were forward-biased and the operating point failed
 (gmin and source stepping). The modulator testbench now ramps the references,
 the common mode and the input with avdd, as a supply sequencer would.
 
+2.6 First-integrator settling at the slow corner
+------------------------------------------------
+
+The first cut of integrator1 settled its 0.6 V step to 174 uV at the slow
+corner and 256 uV at the cold corner (integrator1_step, schematic), against
+100 uV. The error decayed with a 3.3 ns time constant. The charge reaches the
+summing node through about 1.7 kohm on the input side (the 600 ohm source, the
+chop and sampling transmission gates and the top-plate switches), and the
+wrong-way kick at the start of φ2 drives the summing nodes about 0.78 V apart,
+past the linear range of the input pair. Neither the CMFB nor a non-dominant
+pole contributed. Two attempts were made on ota1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Slow (uV)
+     - Cold (uV)
+     - Worst phase margin (deg)
+     - ota1 current (uA)
+   * - 1
+     - tail 28 to 38 units, sources 19 to 25, sinks 33 to 44, cascodes 10 to 13
+       fingers
+     - 39.2
+     - 53.0
+     - 66.7
+     - 986
+   * - 2 (kept)
+     - tail 34 units, sources 23, sinks 40, cascodes 12 fingers
+     - 64.5
+     - 83.2
+     - 67.6
+     - 900
+
+Attempt 2 meets the row at slow and at cold for 0.29 mW less than attempt 1.
+ota1 now takes 2.97 mW at typical, above its budget of 2.6 mW, and its input
+pair gm is 1.81 mS at the slow corner.
+
 3 Testbenches
 =============
 
@@ -89,7 +132,9 @@ needed more than 25 CPU minutes for 288 cycles. About 250 accepted steps fall
 in each cycle, most of them within 6 ns of a clock edge, and each Newton
 iteration of the 300 PSP transistors costs about 1.3 ms. The deck now leaves
 the maximum step at 5 ns and runs gear at reltol 2e-3 with abstol 1e-10,
-which takes about 7.6 minutes at typical. The recorded time is in the README.
+which took about 7.6 minutes at typical. That tolerance made runs stop at
+the corners (3.2 and 3.3), and the tolerance at which they complete costs more
+time. The recorded time is in the README.
 
 3.2 Timestep too small in modulator runs
 ----------------------------------------
@@ -135,17 +180,73 @@ those after clock edges.
 
 In the CI run of this cut the stops fall at cold 0 Vref (15.4 us), fast 0 Vref
 (18.8 us), fast 0.5 Vref (16.1 us) and mismatch sample 2 (2.9 us), and they
-repeat exactly from run to run. The cause is not found yet. The rows whose
-runs still stop stand on the pending list with this note as their reason.
+repeat exactly from run to run. Their cause and the fix are in 3.3.
 
-3.3 Measures on expressions
+3.3 Stops traced to a NaN in the MOS model
+------------------------------------------
+
+The stops of 3.2 were traced with invalid-operation traps on the ngspice
+process (the fpe-trap aid kept beside the project, not part of it), armed a
+few CPU seconds before each stop and run under gdb to name the instance that
+was being evaluated. Right after the last accepted time point, PSP103's
+evaluation returns a NaN for a Newton iterate far from the solution, and every
+retry makes it again until the step has fallen to 6e-21 s. The first NaN came
+from the comparator's cross-coupled PMOS xlpp in mismatch sample 2 and from
+ota1's PMOS source XMup at the fast corner at 0.5 Vref, where the model took
+the log of -12.0. Every accepted point lies within -0.37 V and 3.74 V, so the
+circuit itself stays in its rails' neighbourhood, and 3.2's attempts on pins
+and nodes could not help. The deck's own reltol 2e-3 also undid the
+configuration's reltol 1e-4.
+
+The runs below were made on the first cut's modulator deck, one ngspice thread
+each, to find a tolerance at which every run completes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Result
+   * - reltol 2e-3, abstol 1e-10 (first cut)
+     - sample 2 stops at 2.8989 us after 23 s of CPU, fast at 0.5 Vref at
+       16.08 us, as in CI
+   * - reltol 1e-4, default solver
+     - the four stopped runs go past their stops (sample 2 to 4 us at 3.5
+       times the CPU, cold at 0 Vref to 17 us in 1210 s, fast at 0 and
+       0.5 Vref to 20 and 17.5 us)
+   * - reltol 1e-4, KLU
+     - 1.6 to 1.7 times less CPU than the default solver to 4 us; whole runs
+       1065 s at typical and 1091 s at cold
+   * - reltol 1e-3, KLU
+     - stops at 0.35 us in the supply ramp
+   * - reltol 5e-4, KLU
+     - three of four whole runs complete in 618 to 639 s, cold at 0 Vref stops
+       at 0.43 us in the supply ramp on a NaN in ota1's tail PMOS XMt
+   * - reltol 2.5e-4, KLU
+     - all 13 corner and mismatch runs complete in 751 to 937 s, density error
+       at most 0.0039
+
+Fix: the modulator deck sets KLU and its own reltol and nothing else, so it
+keeps the configuration's gear. KLU stays out of the configuration, because it
+breaks .noise. On the integrator leaves, all 14 modulator runs (9 corner runs
+and 5 mismatch samples) completed at reltol 2.5e-4 throughout
+(``signoff sim signoff/modulator.toml modulator -j 6``, schematic), with a
+density error of at most 0.0039 (sample 2) and 0.0016 (typical, 0.7 Vref).
+Since only the supply ramp had failed at 5e-4, the deck now holds 2.5e-4 up to
+1.8 us, after the ramp and before the clock starts, and runs at 5e-4 from
+there (an ngspice ``stop``, ``option`` and ``resume`` in the control section).
+All 14 runs of that deck completed with the same counts as at 2.5e-4
+throughout, in 9.4 to 10.3 minutes of CPU each, where a run at 2.5e-4
+throughout took 12.8 minutes at typical beside it on the same load (ngspice
+run directly on the decks that signoff wrote, one thread each, five at once).
+
+3.4 Measures on expressions
 ---------------------------
 
 A measure on ``par('v(x1p)-v(x1n)')`` failed once ``.save`` limited the saved
 vectors, because the expression vector is not saved. The modulator deck
 measures both averages and takes their difference.
 
-3.4 Loop-gain operating point
+3.5 Loop-gain operating point
 -----------------------------
 
 With the clocks held static, the summing nodes and the switched-capacitor
@@ -154,55 +255,42 @@ failed. The benches add 1 GH paths that are open above 10 Hz and hold the
 operating point that the clocked CMFB reaches (within 0.1 mV of a 60-cycle
 clocked transient at typical).
 
-3.5 Phase wrap
+3.6 Phase wrap
 --------------
 
 A continuous-phase measure read margins near -272 and 443 degrees at some
 corners. The loop benches now take the principal phase, and a margin above
 180 degrees is reported as negative.
 
-3.6 ngspice syntax
+3.7 ngspice syntax
 ------------------
 
 A device parameter named ``ln`` clashed with ngspice's ``ln()`` function and
 stopped the netlist, and a ``*`` in the middle of a line is not a comment.
 Parameters were renamed and inline comments use ``$``.
 
-2.6 First-integrator settling at the slow corner
-------------------------------------------------
+3.8 Cells of the integrator leaves
+----------------------------------
 
-The first cut of integrator1 settled its 0.6 V step to 174 uV at the slow
-corner and 256 uV at the cold corner (integrator1_step, schematic), against
-100 uV. The error decayed with a 3.3 ns time constant. The charge reaches the
-summing node through about 1.7 kohm on the input side (the 600 ohm source, the
-chop and sampling transmission gates and the top-plate switches), and the
-wrong-way kick at the start of φ2 drives the summing nodes about 0.78 V apart,
-past the linear range of the input pair. Neither the CMFB nor a non-dominant
-pole contributed. Two attempts were made on ota1.
+The first run after the integrators were split into leaves and parents stopped
+with "the schematic of integrator1_leaf has no .subckt ota1_core, which
+integrator1_leaf uses". The leaves instantiate the amplifier and the CMFB
+network apart, so that the loops can be opened between them, and only the
+wrapper ota1 was listed as a cell. ota1_core, ota1_cmfb, ota2_core and
+ota2_cmfb are now listed in signoff/modulator.toml, and integrator1_trim read
+the same figures as before the split (input gain 1.00143 at typical).
 
-.. list-table::
-   :header-rows: 1
+3.9 Operating point of the loop benches on the leaves
+-----------------------------------------------------
 
-   * - Attempt
-     - Change
-     - Slow (uV)
-     - Cold (uV)
-     - Worst phase margin (deg)
-     - ota1 current (uA)
-   * - 1
-     - tail 28 to 38 units, sources 19 to 25, sinks 33 to 44, cascodes 10 to 13
-       fingers
-     - 39.2
-     - 53.0
-     - 66.7
-     - 986
-   * - 2 (kept)
-     - tail 34 units, sources 23, sinks 40, cascodes 12 fingers
-     - 64.5
-     - 83.2
-     - 67.6
-     - 900
-
-Attempt 2 meets the row at slow and at cold for 0.29 mW less than attempt 1.
-ota1 now takes 2.97 mW at typical, above its budget of 2.6 mW, and its input
-pair gm is 1.81 mS at the slow corner.
+With ota1_loop and ota2_loop on the real leaves, the operating point failed at
+every corner after about 3 minutes of gmin and source stepping. Static phases
+leave inner nodes without a DC path (the NOR stack nodes in phase 1, the trim
+middle nodes and the sampling bottom plates in phase 2), and the 1 GH paths
+of 3.5 reach only the ports. A first fix held the switch gates of those nodes
+at leak levels from a replica transistor, which needed a corner-independent
+leak and a changed p2d in one copy to avoid a false crossover near 2 Hz. The
+benches now set rshunt to 10 Gohm, as the integrator benches do, and keep the
+real static phases. Both fixes read the same figures within 0.03 dB and
+0.03 deg at every corner (``signoff sim signoff/modulator.toml ota1_loop``
+and ``ota2_loop``, schematic).

@@ -205,3 +205,145 @@ None comes from an extracted layout yet.
    * - S4
      - the slowed second run gives the settled value
      - fixed in the bench
+
+4 Findings on the first transistor cut
+======================================
+
+The first cut and the plan revised after it were read once more against the
+specification and the locked limits, and the stops of the first cut were rerun
+on the schematic with one ngspice thread. The table gives each finding with
+the run that shows it and its status after the corners step. Findings R14 to
+R17 belong partly to the model, the logic and the layout, which come later, and
+the status says which part is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R8
+     - The modulator deck's reltol 2e-3 undid the configuration's gear at
+       1e-4, and 4 of 13 corner and mismatch runs stopped with a timestep too
+       small on a NaN from PSP103 for a Newton iterate far off the solution.
+     - serious
+     - KLU and reltol 2.5e-4 in the modulator deck alone, the cheapest set
+       with which every run completes (design failure notes, section 3.3).
+     - modulator at every corner and in 5 mismatch samples (rows
+       modulator_density, density_mismatch)
+     - met on the schematic: all 14 runs complete, density error at most
+       0.0039
+   * - R9
+     - The loop benches rebuilt the integrator networks by hand (no trim
+       array, no chop switches, single-device reference switches), so no
+       change to integrator1 reached the margins.
+     - serious
+     - integrator1 and integrator2 are leaves with their OTA outputs, CMFB
+       sense node and summing nodes as ports, joined by parents. The loop
+       benches instantiate the leaves and open the loops at those ports.
+     - ota1_loop and ota2_loop at every corner
+     - see section 5; extraction of the integrator1 leaf pending (layout)
+   * - R10
+     - At the tolerance that completes, a run would take near 25 minutes and
+       CI 75 to 90 minutes.
+     - moderate
+     - KLU, only the read nodes saved, and the cause of R8 found.
+     - the CPU time of the modulator runs and the wall time of ``.ci/run``
+     - see section 5
+   * - R11
+     - An out-of-band gain of 1.4 cannot be realised with a sign quantizer and
+       a measured gain equal to the assumed one.
+     - moderate
+     - The iteration stands at fc = 0.145 fs (1.93), and ntf.py prints the
+       realised gain 1/|1 + K·H(-1)| at every step.
+     - ``python3 model/ntf.py``; stable_input on the model
+     - printed (2.085 at the first pass, 1.927 at the end); unmet and pending
+       as ntf-out-of-band-gain; the model is not built yet
+   * - R12
+     - The counting window was written five times, so a change of clock start
+       in the deck alone would count the wrong bits.
+     - moderate
+     - Clock start, first bit and bit count are deck parameters, and the deck
+       writes them to window.txt for benches/density.py.
+     - tests/test_density.py on tests/cases/window_late_clock.txt (a clock
+       start of 3 us)
+     - fixed
+   * - R13
+     - A bench cannot reach an inner node of a leaf, so the summing nodes of
+       the real leaf would have no DC path, and an extraction has no device
+       parameters to probe.
+     - serious
+     - The summing nodes are ports of both leaves, and the loop benches probe
+       no device parameter.
+     - ota1_loop and ota2_loop, printing the operating point of each copy
+     - see section 5
+   * - R14
+     - KLU in the configuration would spoil .noise, and 22 transistor runs miss
+       the 30-minute aim of CI.
+     - serious
+     - KLU in the modulator deck alone; 15 minutes a run at typical, 20 at
+       cold, 60 minutes for ``.ci/run``, and the miss of 30 minutes pending.
+     - run and CI times recorded with each landing
+     - KLU part done; the time of the model_agreement runs comes with the
+       model
+   * - R15
+     - Corners and layout do not fit one step.
+     - serious
+     - Two steps: corners, mismatch, run time, crossings and the integrator2
+       leaf first, then the drawn integrator1.
+     - the CI time of each landing
+     - first step done here; the drawing is next
+   * - R16
+     - A model fault planted inside the drawn leaf moves nothing once the
+       extraction is simulated.
+     - serious
+     - The model fault sits in a block that stays schematic.
+     - the fault entry naming a model row
+     - not built yet (waits for the model)
+   * - R17
+     - A largest-passing-input figure hides a band of failures below 0.7.
+     - serious
+     - Step outward from 0 in both signs, stop at the first failure, a step
+       failing when a state reaches its clip level.
+     - the model bench and a test on a pattern with a hole
+     - not built yet (waits for the model)
+
+5 Status after the corners step
+===============================
+
+The figures below are on the schematic, from ``signoff sim
+signoff/modulator.toml BENCH`` at each corner with one ngspice thread a run.
+The CI run of ``make test`` repeats them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Figure
+     - Status
+   * - R8
+     - all 14 modulator runs complete (9 corner runs, 5 mismatch samples);
+       density error 0 at 0 and 0.5 Vref at every corner, 0.0016 at 0.7 Vref,
+       at most 0.0039 under mismatch
+     - met on the schematic
+   * - R9, R13
+     - ota1_loop on integrator1_leaf loaded by integrator2_leaf: gain 72.8 dB
+       (cold), margin 67.8 deg (fast, φ1), common-mode margin 93.0 deg (slow);
+       ota2_loop on integrator2_leaf loaded by the comparator: margin 75.8 deg
+       (fast, φ1), common-mode margin 74.5 deg (cold); outputs at 1.51 to
+       1.52 V in every copy. Inner nodes that static phases leave floating get
+       their DC path from a 10 Gohm shunt on every node, because no port
+       reaches them (design failure notes, section 3.9).
+     - met on the schematic; the extraction comes with the drawing
+   * - R10, R14
+     - 9.4 to 10.3 CPU minutes a 288-cycle run at every corner and sample,
+       12.8 at typical with reltol 2.5e-4 throughout; CI time in the README
+     - per-run budgets met; the 30-minute aim as recorded in the README
+   * - R12
+     - density.py reads the window that the deck writes, tested with a clock
+       start of 3 us
+     - fixed

@@ -86,6 +86,14 @@ def loop_filter(fc):
     return denominator - numerator, numerator
 
 
+def realised_out_of_band_gain(fc, gain):
+    """1/|1 + K H(-1)|, the out-of-band gain of the loop whose comparator gain is K."""
+    numerator, denominator = loop_filter(fc)
+    z = np.exp(-1j * np.pi * np.arange(max(len(numerator), len(denominator))))
+    filter_at_half = np.dot(numerator, z[:len(numerator)]) / np.dot(denominator, z[:len(denominator)])
+    return 1 / abs(1 + gain * filter_at_half)
+
+
 def integrator_gains(fc, gain=ASSUMED_GAIN):
     """Feedback gains of two delaying integrators in unit-scaled form.
 
@@ -132,7 +140,8 @@ def iterate_corner(start=START_FC, report=print):
         c1, _ = butterworth_highpass(fc)
         report(f"iteration {iteration:2d}: fc = {fc:.5f} fs  C1 = {c1:.4f}  "
                f"out-of-band gain = {out_of_band_gain(fc):.3f}  a2 = {a2:.4f}  b = {b:.4f}  "
-               f"measured gain = {measured:.4f}  assumed = {ASSUMED_GAIN:.4f}")
+               f"measured gain = {measured:.4f}  assumed = {ASSUMED_GAIN:.4f}  "
+               f"realised out-of-band gain = {realised_out_of_band_gain(fc, measured):.3f}")
         if abs(measured - ASSUMED_GAIN) <= GAIN_TOLERANCE:
             return fc, measured
         points.append((fc, measured))

@@ -36,14 +36,14 @@ def test_mim_formula_against_the_unit_branch():
                                        ("XCsn", "cs2_pf"), ("XCrefa", "cref2_pf"), ("XCrefb", "cref2_pf")])
 def test_second_integrator_follows_the_table(name, key):
     table = ntf.read_table()
-    assert instance_ff(CIRCUITS / "integrator2.spice", name) / 1000 == pytest.approx(table[key], rel=0.005)
+    assert instance_ff(CIRCUITS / "integrator2_leaf.spice", name) / 1000 == pytest.approx(table[key], rel=0.005)
 
 
 @pytest.mark.parametrize("name, key", [("XCintp", "cint1_pf"), ("XCintn", "cint1_pf"),
                                        ("XCinp", "cin_pf"), ("XCinn", "cin_pf")])
 def test_first_integrator_follows_the_table(name, key):
     table = ntf.read_table()
-    assert instance_ff(CIRCUITS / "integrator1.spice", name) / 1000 == pytest.approx(table[key], rel=0.005)
+    assert instance_ff(CIRCUITS / "integrator1_leaf.spice", name) / 1000 == pytest.approx(table[key], rel=0.005)
 
 
 def test_missing_instance_fails(tmp_path):

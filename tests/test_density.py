@@ -11,13 +11,14 @@ import density
 CASES = Path(__file__).parent / "cases"
 PERIOD = 81.38e-9
 DVDD = 1.2
+CLOCK_START = 2e-6
 
 
-def waveform(bits, skew=0.0):
+def waveform(bits, skew=0.0, clock_start=CLOCK_START):
     """bit_clk rises at the start of each bit; the bit settles 30 ns before that edge."""
     time, clock, data = [0.0], [0.0], [0.0]
     for index, bit in enumerate(bits):
-        start = density.CLOCK_START + PERIOD / 2 + index * PERIOD + skew
+        start = clock_start + PERIOD / 2 + index * PERIOD + skew
         for offset, level_clock, level_data in (
             (-31e-9, 0.0, None), (-30e-9, 0.0, bit), (0.0, 0.0, None),
             (0.5e-9, DVDD, None), (PERIOD / 2, DVDD, None), (PERIOD / 2 + 0.5e-9, 0.0, None),
@@ -38,18 +39,18 @@ def test_counts_known_bits(tmp_path):
     bits = np.zeros(300, dtype=int)
     bits[32:32 + 192] = 1
     path = write(tmp_path / "bits.txt", waveform(bits))
-    sampled = density.sampled_bits(*density.read_waveforms(path), DVDD)
+    sampled = density.sampled_bits(*density.read_waveforms(path), DVDD, CLOCK_START)
     assert list(sampled[:300]) == list(bits)
-    value, error = density.density_error(sampled, 0.5)
+    value, error = density.density_error(sampled, 0.5, 32, 256)
     assert value == pytest.approx(0.75)
     assert error == pytest.approx(0.0)
 
 
 def test_error_against_ideal_in_both_directions():
     bits = np.array([1, 0] * 150)
-    assert density.density_error(bits, 0.0)[1] == pytest.approx(0.0)
-    assert density.density_error(bits, 0.1)[1] == pytest.approx(0.05)
-    assert density.density_error(bits, -0.1)[1] == pytest.approx(0.05)
+    assert density.density_error(bits, 0.0, 32, 256)[1] == pytest.approx(0.0)
+    assert density.density_error(bits, 0.1, 32, 256)[1] == pytest.approx(0.05)
+    assert density.density_error(bits, -0.1, 32, 256)[1] == pytest.approx(0.05)
 
 
 def test_samples_on_rising_edge_only(tmp_path):
@@ -58,23 +59,23 @@ def test_samples_on_rising_edge_only(tmp_path):
     time, clock, data = waveform(bits)
     moved = data.copy()
     for index, bit in enumerate(bits):
-        edge = density.CLOCK_START + PERIOD / 2 + index * PERIOD
+        edge = CLOCK_START + PERIOD / 2 + index * PERIOD
         moved[(time > edge + 10e-9) & (time < edge + PERIOD - 31e-9)] = (1 - bit) * DVDD
     path = write(tmp_path / "bits.txt", (time, clock, moved))
-    sampled = density.sampled_bits(*density.read_waveforms(path), DVDD)
+    sampled = density.sampled_bits(*density.read_waveforms(path), DVDD, CLOCK_START)
     assert list(sampled[:300]) == list(bits)
 
 
 def test_edges_before_clock_start_are_ignored():
     time = np.array([0.0, 1e-6, 1.001e-6, 3e-6, 3.001e-6])
     clock = np.array([0.0, 0.0, 1.2, 0.0, 1.2])
-    edges = density.rising_edges(time, clock, 0.6, density.CLOCK_START)
+    edges = density.rising_edges(time, clock, 0.6, CLOCK_START)
     assert len(edges) == 1 and edges[0] == pytest.approx(3.0005e-6)
 
 
 def test_too_few_bits_fail():
     with pytest.raises(RuntimeError, match="bits"):
-        density.density_error(np.ones(100, dtype=int), 0.0)
+        density.density_error(np.ones(100, dtype=int), 0.0, 32, 256)
 
 
 def test_missing_file_fails(tmp_path):
@@ -106,3 +107,42 @@ def test_unset_environment_fails(monkeypatch):
 def test_not_finite_value_fails():
     with pytest.raises(RuntimeError, match="not finite"):
         density.read_waveforms(CASES / "bits_not_finite.txt")
+
+
+def test_window_is_read_as_the_deck_wrote_it():
+    window = density.read_window(CASES / "window_late_clock.txt")
+    assert window == {"clock_start": 3e-6, "first_bit": 32, "bit_count": 256}
+
+
+def test_window_follows_a_later_clock_start(tmp_path, monkeypatch, capsys):
+    # The clock starts at 3 us here. Counting from 2 us would take twelve
+    # extra edges of the start-up bits and read 0.5 in place of 0.75.
+    bits = np.zeros(320, dtype=int)
+    bits[32:32 + 192] = 1
+    bits[:32] = 1
+    bits[12:32] = 0
+    write(tmp_path / "bits.txt", waveform(bits, clock_start=3e-6))
+    (tmp_path / "window.txt").write_text((CASES / "window_late_clock.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
+    density.main()
+    printed = capsys.readouterr().out
+    assert "ones_counted = 192" in printed
+    assert "density_error = 0.000000" in printed
+
+
+@pytest.mark.parametrize("case, message", [
+    ("window_missing_count.txt", "no bit_count"),
+    ("window_garbled.txt", "not a number"),
+    ("window_unknown_key.txt", "not a window line"),
+    ("window_fractional_bit.txt", "not a whole number"),
+])
+def test_bad_window_fails(case, message):
+    with pytest.raises(RuntimeError, match=message):
+        density.read_window(CASES / case)
+
+
+def test_missing_window_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="no window file"):
+        density.read_window(tmp_path / "window.txt")

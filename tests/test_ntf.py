@@ -96,11 +96,23 @@ def test_comparator_gain_falls_as_corner_rises():
     assert low > 1.3 and high < low
 
 
+def test_realised_gain_at_unity_is_the_linear_design():
+    for fc in (0.078, 0.1, 0.145):
+        assert ntf.realised_out_of_band_gain(fc, 1.0) == pytest.approx(ntf.out_of_band_gain(fc))
+
+
+def test_realised_gain_of_the_gentle_design_is_not_gentle():
+    # A design held at 1.4 measures a comparator gain near 1.77 in the loop
+    assert ntf.out_of_band_gain(0.078) == pytest.approx(1.416, abs=0.002)
+    assert ntf.realised_out_of_band_gain(0.078, 1.77) == pytest.approx(2.084, abs=0.002)
+
+
 def test_iteration_converges_and_reports_each_step():
     lines = []
     fc, gain = ntf.iterate_corner(report=lines.append)
     assert abs(gain - ntf.ASSUMED_GAIN) <= ntf.GAIN_TOLERANCE
     assert len(lines) >= 2 and all("measured gain" in line for line in lines)
+    assert all("realised out-of-band gain" in line for line in lines)
     assert lines[0].startswith("iteration  1: fc = 0.07800")
 
 
