@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 
-.PHONY: all modulator coefficients unit signoff test pending bench clean
+.PHONY: all modulator coefficients unit signoff test pending bench crossings comparator-offset clean
 
 all: modulator
 
@@ -31,7 +31,26 @@ test: unit signoff pending
 
 # one bench at one corner while designing: make bench BENCH=ota1_loop CORNER=slow
 bench:
-	$(SIGNOFF) sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim signoff/modulator.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# records beyond the locked corners, kept out of test
+# A missed row at a crossing is recorded, not fixed, so every run goes on
+# after one and the target fails at the end.
+CROSSINGS := fast_low_hot,slow_high_cold,skew_sf,skew_fs,slow_fast_passives,fast_slow_passives
+
+crossings:
+	@status=0; \
+	$(SIGNOFF) sim records/crossings.toml bias_startup integrator1_trim comparator_decide clockgen_timing levelshift_check \
+	    --corner $(CROSSINGS) --samples 0 -j 2 --out build/runs/records_crossings || status=1; \
+	$(SIGNOFF) sim records/crossings.toml ota1_loop ota2_loop \
+	    --corner $(CROSSINGS) --samples 0 -j 2 --out build/runs/records_crossings_ota || status=1; \
+	exit $$status
+
+comparator-offset:
+	@status=0; \
+	$(SIGNOFF) sim records/crossings.toml comparator_offset --corner typical --samples 30 -j 2 --out build/runs/records_offset || status=1; \
+	$(SIGNOFF) sim records/crossings.toml comparator_offset --corner cold --samples 30 -j 2 --out build/runs/records_offset_cold || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -103,6 +103,5 @@ echo "clock_start $&clock_start" > window.txt
 echo "first_bit $&first_bit" >> window.txt
 echo "bit_count $&bit_count" >> window.txt
 wrdata bits.txt v(bit_clk) v(bitstream)
-rusage totaltime
 .endc
 .end

@@ -6,8 +6,9 @@
 
 * ---------------------------------------------------------------- core
 * The reference is centred near 10.9 uA at typical, because the constant-gm
-* current falls about 22 % from typical to the cold corner. Every corner then
-* stays within 15 % of 10 uA.
+* current falls about 22 % from typical to the cold corner. Every locked
+* corner then stays within 15 % of 10 uA. With bcs passives at 85 C, beyond
+* the locked corners, it runs 47 to 57 % high.
 XMn1   nb   nb   avss avss sg13_hv_nmos w=4u   l=4u   ng=1  $ core diode, long l for mirror accuracy
 XMn2   pb   nb   nr   avss sg13_hv_nmos w=16u  l=4u   ng=4  $ K = 4, so gm of Mn1 is 1/R
 XRr    nr   avss avss rppd w=1u l=69.5u b=0                 $ 18 kohm, 10.9 uA at typical

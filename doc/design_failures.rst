@@ -52,7 +52,8 @@ schematic. The later settling fix (2.6) left it at 74.2 dB.
 The constant-gm current falls about 22 % from typical to the cold corner. The
 reference is centred at 10.9 uA at typical, so that the cold corner reads
 8.4 uA (-15 %) and the fast corner 11.3 uA (+13 %) in bias_startup on the
-schematic, inside the 20 % that the bench accepts. The margin at cold is thin.
+schematic, inside the 20 % that the bench accepts. The margin at cold is thin,
+and these figures hold for the locked corners only (2.7).
 
 2.3 Comparator hysteresis from the SR latch
 -------------------------------------------
@@ -120,6 +121,18 @@ pole contributed. Two attempts were made on ota1.
 Attempt 2 meets the row at slow and at cold for 0.29 mW less than attempt 1.
 ota1 now takes 2.97 mW at typical, above its budget of 2.6 mW, and its input
 pair gm is 1.81 mS at the slow corner.
+
+2.7 Bias current at the hot crossings with bcs passives
+------------------------------------------------------
+
+At the crossings run outside the locked corners (``make crossings``,
+schematic), bias_startup reads 1000 at ff with 3.0 V and 85 C and at ss with
+3.0 V and 85 C, both with bcs resistors and capacitors, because the
+constant-gm reference settles at 14.65 uA and 15.68 uA against its 10 uA design
+value. The current of a constant-gm reference goes as the inverse square of
+its rppd resistor, and the locked corners pair bcs passives only with -20 C.
+Every other block's shortest bench meets its rows at all six crossings. The
+bias is not mended yet and the case stands on the pending list.
 
 3 Testbenches
 =============
@@ -294,3 +307,17 @@ benches now set rshunt to 10 Gohm, as the integrator benches do, and keep the
 real static phases. Both fixes read the same figures within 0.03 dB and
 0.03 deg at every corner (``signoff sim signoff/modulator.toml ota1_loop``
 and ``ota2_loop``, schematic).
+
+3.10 Comparator offset bench at cold
+------------------------------------
+
+The offset bench (benches/comparator_offset.sp, run outside CI) first found
+no operating point in 3 of 30 cold mismatch samples: its own ``op`` ended in
+a NaN on clockgen after Newton, gmin and source stepping, and the search
+vectors were never set, so the run printed no offset. The transient runs of
+the same samples solved through their own operating point. The bench now has
+no separate ``op`` and sets rshunt to 1 Tohm, and every cold sample measured,
+with offsets equal to before within one 3.9 uV bisection step. The search
+keeps its vectors in the constant plot, because ``let`` vectors of the
+current plot are lost at each run. Any later cold mismatch bench that holds
+clockgen may meet the same operating point.

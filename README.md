@@ -23,7 +23,7 @@ Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports a
 
 ## 2 Results
 
-Every row of the specification is listed below with its limit. The figures come from the schematic netlists with estimated wire loads, none yet from an extracted layout. The loop and trim figures come from `signoff sim signoff/modulator.toml BENCH` at each corner, and the modulator figures from `signoff sim signoff/modulator.toml modulator -j 6` at reltol 2.5e-4 throughout, whose counts the deck as committed (2.5e-4 to 1.8 us, then 5e-4) repeated in every run (design failure notes, section 3.3). The CI run of `make test` repeats all of them. The model and logic rows have no bench yet and stand on the pending list.
+Every row of the specification is listed below with its limit. The figures come from the schematic netlists with estimated wire loads, none yet from an extracted layout. The loop and trim figures come from `signoff sim signoff/modulator.toml BENCH` at each corner, and the modulator figures from the CI run of `make test` with the deck as committed (reltol 2.5e-4 to 1.8 us, then 5e-4). Every count equals that of a run at reltol 2.5e-4 throughout (`signoff sim signoff/modulator.toml modulator -j 6`, design failure notes, section 3.3). The model and logic rows have no bench yet and stand on the pending list.
 
 | Row | Limit | Typical | Worst, at | Status | Run |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The run times below are the CPU time of one ngspice thread, measured with the ng
 | cold, 0 and 0.5 Vref | not run apart | 9.7 and 9.9 min |
 | slow and fast, 0 and 0.5 Vref | not run apart | 9.4 to 10.3 min |
 
-CI_TIME_LINE
+`.ci/run` on a clean clone of this commit's circuits and benches took 36.8 minutes of wall time on 8 cores, of which `make test` took 2202 s, with two record runs of the comparator offset sharing the machine. Its 14 modulator runs took 13.2 to 15.5 minutes of wall time each, with every core busy. That meets the 60-minute budget and misses the specification's aim of 30 minutes, which stays on the pending list.
 
 The loop synthesis of `model/ntf.py` gives the coefficients below (`python3 model/ntf.py`, model). The gain iteration ends at an out-of-band gain of 1.93, not the 1.4 of the specification. With a sign quantizer only fc moves the measured comparator gain K, and the realised out-of-band gain 1/|1 + K·H(-1)|, which ntf.py prints at every iteration, is 2.085 for the design held at 1.4 (K = 1.77) and 1.927 at the end, and it stays between 1.92 and 2.09 at every step of the iteration. The two requirements cannot both hold for this loop (design failure notes, section 1.1), and the row stays on the pending list as unmet with its figure.
 
@@ -87,7 +87,7 @@ The loop synthesis of `model/ntf.py` gives the coefficients below (`python3 mode
 | Cs2, Cref2, Cint2 | 0.25 pF, 0.108 pF, 0.340 pF |
 | in-band quantization noise, -3 dBFS tone | -104.6 dBFS |
 
-The records that run outside CI (the crossings of the specification's ranges and the comparator's offset over 30 samples) are in `doc/records.rst`.
+The records that run outside CI are in `doc/records.rst` (`make crossings` and `make comparator-offset`, schematic). At the six crossings of the specification's ranges every row of the blocks' shortest benches holds, except bias_startup with bcs passives at 85 C, where the constant-gm bias settles 47 to 57 % above its 10 uA design value; that case stands on the pending list. The comparator's input offset over 30 fixed-seed samples has a mean of -3.4 mV and a sigma of 14.2 mV at typical, and -3.3 mV and 13.2 mV at cold.
 
 
 ## 3 Set-up
