@@ -341,8 +341,9 @@ The CI run of ``make test`` repeats them.
      - met on the schematic; the extraction comes with the drawing
    * - R10, R14
      - 9.4 to 10.3 CPU minutes a 288-cycle run at every corner and sample,
-       12.8 at typical with reltol 2.5e-4 throughout; CI time in the README
-     - per-run budgets met; the 30-minute aim as recorded in the README
+       12.8 at typical with reltol 2.5e-4 throughout; ``.ci/run`` 26.8 minutes
+       on a free machine, 36.8 with two record runs beside it
+     - per-run budgets met; the 30-minute aim met on a free machine
    * - R12
      - density.py reads the window that the deck writes, tested with a clock
        start of 3 us

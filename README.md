@@ -73,7 +73,7 @@ The run times below are the CPU time of one ngspice thread, measured with the ng
 | cold, 0 and 0.5 Vref | not run apart | 9.7 and 9.9 min |
 | slow and fast, 0 and 0.5 Vref | not run apart | 9.4 to 10.3 min |
 
-`.ci/run` on a clean clone of this commit's circuits and benches took 36.8 minutes of wall time on 8 cores, of which `make test` took 2202 s, with two record runs of the comparator offset sharing the machine. Its 14 modulator runs took 13.2 to 15.5 minutes of wall time each, with every core busy. That meets the 60-minute budget and misses the specification's aim of 30 minutes, which stays on the pending list.
+`.ci/run` on a clean clone of 7e5a7f8 took 26.8 minutes of wall time on 8 cores with nothing else running, of which `make test` took 1607 s, and its 14 modulator runs took 9.8 to 10.7 minutes of wall time each. That meets the 60-minute budget and the specification's aim of 30 minutes. An earlier run on 56c030a, with two record runs of the comparator offset sharing the machine, took 36.8 minutes (make test 2202 s, 13.2 to 15.5 minutes a modulator run), so the margin to 30 minutes depends on the machine being free.
 
 The loop synthesis of `model/ntf.py` gives the coefficients below (`python3 model/ntf.py`, model). The gain iteration ends at an out-of-band gain of 1.93, not the 1.4 of the specification. With a sign quantizer only fc moves the measured comparator gain K, and the realised out-of-band gain 1/|1 + K·H(-1)|, which ntf.py prints at every iteration, is 2.085 for the design held at 1.4 (K = 1.77) and 1.927 at the end, and it stays between 1.92 and 2.09 at every step of the iteration. The two requirements cannot both hold for this loop (design failure notes, section 1.1), and the row stays on the pending list as unmet with its figure.
 
