@@ -5,22 +5,39 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
+KLAYOUT  ?= klayout
+PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all modulator coefficients unit signoff test pending bench crossings comparator-offset clean
+.PHONY: all modulator coefficients layout extract layout-png unit signoff test pending bench crossings comparator-offset clean
 
 all: modulator
 
 # transistor modulator at typical, DC inputs of the locked rows
-modulator:
+modulator: extract
 	$(SIGNOFF) sim signoff/modulator.toml modulator --corner $(CORNER) --samples 0
 
 coefficients:
 	$(PYTHON) model/ntf.py --write
 
+# drawn first integrator, GDS under build/ only
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/integrator1.py -rd out=build/gds/integrator1_leaf.gds
+
+# Magic's extraction of the drawn leaf, and the netlist the benches simulate
+extract: layout
+	$(SIGNOFF) extract signoff/integrator1.toml integrator1_leaf
+	$(PYTHON) layout/merge_parallel.py build/extracted/integrator1_leaf.spice build/extracted/integrator1_leaf_merged.spice
+
+# the committed picture of the drawn leaf
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/integrator1.py -rd out=build/gds/integrator1_leaf.gds -rd png=doc/integrator1_layout.png
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 pending:
@@ -30,7 +47,7 @@ pending:
 test: unit signoff pending
 
 # one bench at one corner while designing: make bench BENCH=ota1_loop CORNER=slow
-bench:
+bench: extract
 	$(SIGNOFF) sim signoff/modulator.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # records beyond the locked corners, kept out of test

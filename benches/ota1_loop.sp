@@ -96,10 +96,6 @@ lsrv_a srv_a gate_a 1G
 lfbp_a outp_a sump_a 1G
 lfbn_a outn_a sumn_a 1G
 
-* wiring, estimated
-cwp_a outp_a 0 0.1p
-cwn_a outn_a 0 0.1p
-
 * second integrator sampling the outputs, its loops closed at its ports
 xint2_a avdd 0 outp_a outn_a vrefp vrefn vcm x2p_a x2n_a
 + p1a p1ba p1a p1ba p2a p2ba p2a p2ba d db i2n_a i2p_a
@@ -130,9 +126,6 @@ lsrv_b srv_b gate_b 1G
 
 lfbp_b outp_b sump_b 1G
 lfbn_b outn_b sumn_b 1G
-
-cwp_b outp_b 0 0.1p
-cwn_b outn_b 0 0.1p
 
 xint2_b avdd 0 outp_b outn_b vrefp vrefn vcm x2p_b x2n_b
 + p1b p1bb p1b p1bb p2b p2bb p2b p2bb d db i2n_b i2p_b
@@ -220,14 +213,17 @@ let tcp_b = 180/pi*ph(tc_b)
 let gdb_a = db({$run1}.gain_a)
 let gdb_b = db({$run1}.gain_b)
 
-meas ac fc_phi1 when tdm_a=0 fall=1
-meas ac fc_phi2 when tdm_b=0 fall=1
-meas ac fcm_phi1 when tcm_a=0 fall=1
-meas ac fcm_phi2 when tcm_b=0 fall=1
-meas ac ph_phi1 find tdp_a when tdm_a=0 fall=1
-meas ac ph_phi2 find tdp_b when tdm_b=0 fall=1
-meas ac phc_phi1 find tcp_a when tcm_a=0 fall=1
-meas ac phc_phi2 find tcp_b when tcm_b=0 fall=1
+* The 1 GH DC paths resonate with Cint near 2 Hz, where the loop gain of
+* the extracted leaf dips through 0 dB at some corners, so crossovers are
+* searched from 1 kHz up.
+meas ac fc_phi1 when tdm_a=0 fall=1 from=1k
+meas ac fc_phi2 when tdm_b=0 fall=1 from=1k
+meas ac fcm_phi1 when tcm_a=0 fall=1 from=1k
+meas ac fcm_phi2 when tcm_b=0 fall=1 from=1k
+meas ac ph_phi1 find tdp_a when tdm_a=0 fall=1 from=1k
+meas ac ph_phi2 find tdp_b when tdm_b=0 fall=1 from=1k
+meas ac phc_phi1 find tcp_a when tcm_a=0 fall=1 from=1k
+meas ac phc_phi2 find tcp_b when tcm_b=0 fall=1 from=1k
 meas ac g_phi1 find gdb_a at=10
 meas ac g_phi2 find gdb_b at=10
 

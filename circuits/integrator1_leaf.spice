@@ -42,8 +42,14 @@ Xsip2 chinn binp p2d p2db avdd avss tgate
 Xsin1 chinn binn p1d p1db avdd avss tgate
 Xsin2 chinp binn p2d p2db avdd avss tgate
 
-XCinp tinp binp cap_cmim w=25.77u l=25.77u  $ 1.000 pF
-XCinn tinn binn cap_cmim w=25.77u l=25.77u  $ 1.000 pF
+* Cin and Cref are four units each, so that the drawn array puts the four
+* capacitors in common centroid. The Cref unit is 1.05 fF under the value
+* that gives a code-16 ratio of 1 on plates alone, because the extracted
+* wiring adds about 0.42 % to the reference charge (trim array and bottom
+* plates). The extracted code-16 input gain is then that of the schematic
+* before the layout.
+XCinp tinp binp cap_cmim w=12.86u l=12.855u m=4  $ 4 x 250.03 fF, 1.000 pF
+XCinn tinn binn cap_cmim w=12.86u l=12.855u m=4  $ 4 x 250.03 fF, 1.000 pF
 
 * Each summing-node switch is two nswitch in parallel, which takes about
 * 120 uV off the settling error at the slow corner.
@@ -69,8 +75,8 @@ Xrba2 vrefp bra p2d p2db avdd avss tgate
 Xrbb1 vrefp brb p1d p1db avdd avss tgate
 Xrbb2 vrefn brb p2d p2db avdd avss tgate
 
-XCrefa tra bra cap_cmim w=25.375u l=25.375u  $ 0.970 pF, with 16 trim branches equals Cin
-XCrefb trb brb cap_cmim w=25.375u l=25.375u  $ 0.970 pF
+XCrefa tra bra cap_cmim w=12.655u l=12.61u m=4  $ 4 x 241.39 fF, 0.966 pF
+XCrefb trb brb cap_cmim w=12.655u l=12.61u m=4  $ 4 x 241.39 fF, 0.966 pF
 
 Xrta1  tra vcm  p1   avss nswitch
 Xrtapa tra sump ptd  avss nswitch
@@ -84,7 +90,7 @@ Xrtbpa trb sump ptdb avss nswitch
 Xrtbpb trb sump ptdb avss nswitch
 
 * ------------------------------------------------------------------ reference trim
-* A branch is a 2.13 fF unit in series with 17.47 fF, which adds 1.900 fF
+* A branch is a 2.14 fF unit in series with 17.47 fF, which adds 1.907 fF
 * (0.19 % of Cin). Every group sits between the top and bottom plates of its
 * reference capacitor. The middle node of a group floats in phase 2 and is
 * reset to vcm in phase 1, when both ends are at known voltages. A low trim
@@ -94,45 +100,45 @@ Xrtbpb trb sump ptdb avss nswitch
 * capacitor a
 Xta4rst vcm ma4 p1     avss nswitch_small
 Xta4off vcm ma4 trim4b avss nswitch_small
-XCua4 tra ma4 cap_cmim w=1.14u l=1.14u m=16  $ 16 x 2.13 fF unit, smallest cmim
-XCsa4 ma4 bra  cap_cmim w=3.36u l=3.36u m=16  $ 16 x 17.47 fF, sets 1.900 fF a branch
+XCua4 tra ma4 cap_cmim w=1.14u l=1.145u m=16  $ 16 x 2.14 fF unit, the smallest cmim area
+XCsa4 ma4 bra  cap_cmim w=3.36u l=3.36u m=16  $ 16 x 17.47 fF, sets 1.907 fF a branch
 Xta3rst vcm ma3 p1     avss nswitch_small
 Xta3off vcm ma3 trim3b avss nswitch_small
-XCua3 tra ma3 cap_cmim w=1.14u l=1.14u m=8  $ 8 x 2.13 fF unit, smallest cmim
-XCsa3 ma3 bra  cap_cmim w=3.36u l=3.36u m=8  $ 8 x 17.47 fF, sets 1.900 fF a branch
+XCua3 tra ma3 cap_cmim w=1.14u l=1.145u m=8  $ 8 x 2.14 fF unit, the smallest cmim area
+XCsa3 ma3 bra  cap_cmim w=3.36u l=3.36u m=8  $ 8 x 17.47 fF, sets 1.907 fF a branch
 Xta2rst vcm ma2 p1     avss nswitch_small
 Xta2off vcm ma2 trim2b avss nswitch_small
-XCua2 tra ma2 cap_cmim w=1.14u l=1.14u m=4  $ 4 x 2.13 fF unit, smallest cmim
-XCsa2 ma2 bra  cap_cmim w=3.36u l=3.36u m=4  $ 4 x 17.47 fF, sets 1.900 fF a branch
+XCua2 tra ma2 cap_cmim w=1.14u l=1.145u m=4  $ 4 x 2.14 fF unit, the smallest cmim area
+XCsa2 ma2 bra  cap_cmim w=3.36u l=3.36u m=4  $ 4 x 17.47 fF, sets 1.907 fF a branch
 Xta1rst vcm ma1 p1     avss nswitch_small
 Xta1off vcm ma1 trim1b avss nswitch_small
-XCua1 tra ma1 cap_cmim w=1.14u l=1.14u m=2  $ 2 x 2.13 fF unit, smallest cmim
-XCsa1 ma1 bra  cap_cmim w=3.36u l=3.36u m=2  $ 2 x 17.47 fF, sets 1.900 fF a branch
+XCua1 tra ma1 cap_cmim w=1.14u l=1.145u m=2  $ 2 x 2.14 fF unit, the smallest cmim area
+XCsa1 ma1 bra  cap_cmim w=3.36u l=3.36u m=2  $ 2 x 17.47 fF, sets 1.907 fF a branch
 Xta0rst vcm ma0 p1     avss nswitch_small
 Xta0off vcm ma0 trim0b avss nswitch_small
-XCua0 tra ma0 cap_cmim w=1.14u l=1.14u m=1  $ 1 x 2.13 fF unit, smallest cmim
-XCsa0 ma0 bra  cap_cmim w=3.36u l=3.36u m=1  $ 1 x 17.47 fF, sets 1.900 fF a branch
+XCua0 tra ma0 cap_cmim w=1.14u l=1.145u m=1  $ 1 x 2.14 fF unit, the smallest cmim area
+XCsa0 ma0 bra  cap_cmim w=3.36u l=3.36u m=1  $ 1 x 17.47 fF, sets 1.907 fF a branch
 
 * capacitor b
 Xtb4rst vcm mb4 p1     avss nswitch_small
 Xtb4off vcm mb4 trim4b avss nswitch_small
-XCub4 trb mb4 cap_cmim w=1.14u l=1.14u m=16  $ 16 x 2.13 fF unit, smallest cmim
-XCsb4 mb4 brb  cap_cmim w=3.36u l=3.36u m=16  $ 16 x 17.47 fF, sets 1.900 fF a branch
+XCub4 trb mb4 cap_cmim w=1.14u l=1.145u m=16  $ 16 x 2.14 fF unit, the smallest cmim area
+XCsb4 mb4 brb  cap_cmim w=3.36u l=3.36u m=16  $ 16 x 17.47 fF, sets 1.907 fF a branch
 Xtb3rst vcm mb3 p1     avss nswitch_small
 Xtb3off vcm mb3 trim3b avss nswitch_small
-XCub3 trb mb3 cap_cmim w=1.14u l=1.14u m=8  $ 8 x 2.13 fF unit, smallest cmim
-XCsb3 mb3 brb  cap_cmim w=3.36u l=3.36u m=8  $ 8 x 17.47 fF, sets 1.900 fF a branch
+XCub3 trb mb3 cap_cmim w=1.14u l=1.145u m=8  $ 8 x 2.14 fF unit, the smallest cmim area
+XCsb3 mb3 brb  cap_cmim w=3.36u l=3.36u m=8  $ 8 x 17.47 fF, sets 1.907 fF a branch
 Xtb2rst vcm mb2 p1     avss nswitch_small
 Xtb2off vcm mb2 trim2b avss nswitch_small
-XCub2 trb mb2 cap_cmim w=1.14u l=1.14u m=4  $ 4 x 2.13 fF unit, smallest cmim
-XCsb2 mb2 brb  cap_cmim w=3.36u l=3.36u m=4  $ 4 x 17.47 fF, sets 1.900 fF a branch
+XCub2 trb mb2 cap_cmim w=1.14u l=1.145u m=4  $ 4 x 2.14 fF unit, the smallest cmim area
+XCsb2 mb2 brb  cap_cmim w=3.36u l=3.36u m=4  $ 4 x 17.47 fF, sets 1.907 fF a branch
 Xtb1rst vcm mb1 p1     avss nswitch_small
 Xtb1off vcm mb1 trim1b avss nswitch_small
-XCub1 trb mb1 cap_cmim w=1.14u l=1.14u m=2  $ 2 x 2.13 fF unit, smallest cmim
-XCsb1 mb1 brb  cap_cmim w=3.36u l=3.36u m=2  $ 2 x 17.47 fF, sets 1.900 fF a branch
+XCub1 trb mb1 cap_cmim w=1.14u l=1.145u m=2  $ 2 x 2.14 fF unit, the smallest cmim area
+XCsb1 mb1 brb  cap_cmim w=3.36u l=3.36u m=2  $ 2 x 17.47 fF, sets 1.907 fF a branch
 Xtb0rst vcm mb0 p1     avss nswitch_small
 Xtb0off vcm mb0 trim0b avss nswitch_small
-XCub0 trb mb0 cap_cmim w=1.14u l=1.14u m=1  $ 1 x 2.13 fF unit, smallest cmim
-XCsb0 mb0 brb  cap_cmim w=3.36u l=3.36u m=1  $ 1 x 17.47 fF, sets 1.900 fF a branch
+XCub0 trb mb0 cap_cmim w=1.14u l=1.145u m=1  $ 1 x 2.14 fF unit, the smallest cmim area
+XCsb0 mb0 brb  cap_cmim w=3.36u l=3.36u m=1  $ 1 x 17.47 fF, sets 1.907 fF a branch
 
 .ends integrator1_leaf

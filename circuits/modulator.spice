@@ -23,8 +23,7 @@ xshift avdd avss dvdd dvss d p2 bitstream bit_clk trim4 trim3 trim2 trim1 trim0 
 
 * estimated wire loads
 * Lengths from a floorplan of about 400 um by 300 um, at 0.1 fF/um of Metal2 to substrate.
-cwx1p  x1p  avss 40f
-cwx1n  x1n  avss 40f
+* The first integrator's wiring comes from its extracted layout.
 cwx2p  x2p  avss 20f
 cwx2n  x2n  avss 20f
 cwd    d    avss 40f

@@ -321,3 +321,123 @@ with offsets equal to before within one 3.9 uV bisection step. The search
 keeps its vectors in the constant plot, because ``let`` vectors of the
 current plot are lost at each run. Any later cold mismatch bench that holds
 clockgen may meet the same operating point.
+
+4 Layout
+========
+
+These were met while the first integrator was drawn (layout/integrator1.py)
+and judged with ``signoff run signoff/integrator1.toml --only drc,lvs`` and
+on its extraction.
+
+4.1 Smallest MIM under the area rule
+------------------------------------
+
+The 1.14 um square trim unit is 1.2996 um2, under the 1.3 um2 of MIM.f. The
+unit is now 1.14 um by 1.145 um in the schematic and the layout, 2.14 fF
+with its edge term, and a branch adds 1.907 fF instead of 1.900 fF.
+
+4.2 Via landings and via arrays
+-------------------------------
+
+A single cut stacked through several metals left landings of 0.29 um square
+on the metals between, under the minimum area of 0.144 um2 (M2.d to M4.d).
+Arrays of more than 3 by 3 cuts broke the wider array space of V1.b1 and
+V2.b1 under the supply stubs. The via primitive now pads every landing
+between two cuts to 0.4 um square and widens the space of arrays beyond 3 by
+3 cuts, and the parts limit their supply vias to three rows.
+
+4.3 Wells, implants and thick oxide in the switch row
+-----------------------------------------------------
+
+The two PMOS of a NOR gate left a pSD gap of 0.24 um (pSD.b, 0.31 um), the
+n-well of the last transmission gate came within 0.2 um of the NOR gate's
+NMOS (NW.d1), and the gap added for it left a ThickGateOx space under 0.86 um
+(TGO.e). The pSD gap is filled, the NOR gates sit 0.8 um further away, and
+ThickGateOx covers every cell's full width so that neighbours merge.
+
+4.4 Opens and shorts in the first OTA drawing
+---------------------------------------------
+
+LVS found four slips in the OTA part before it matched: a track extension
+that used 0 for no extension pulled Metal2 tracks back to x = 0 and shorted
+ibn, sumn and p1b (and ibp, otan, otap and vcm); a strap extension replaced
+the strap's start instead of widening it and left a dummy floating; the vcn
+track stopped 0.34 um short of a cascode's gate bar; and one check read a
+stale GDS because the drawing run was piped into ``head``, which ended it
+before the write. DRC saw none of them.
+
+4.5 Summing-side coupling in the first extraction
+-------------------------------------------------
+
+The first extraction read 104.3 uV of settling error at the slow corner
+against 100 uV (integrator1_step, extracted; 64.4 uV on the schematic), and
+the code-16 input gain read 0.968 with trim steps of 0.21 to 0.26 % a code
+(integrator1_trim at typical, extracted). The channel had put the two sides'
+summing-side tracks next to each other 0.6 um apart, the array's trunks of
+the two sides shared the column gaps 0.3 um apart (tinp to tinn 43.6 fF, tra
+to trb 45.4 fF), the reference top plates ran beside the decision-steered
+gates in the switch part (tra to ptdb 11.7 fF), and in the trim array the
+TopMetal1 strip of the top plates lay over the Metal5 link of the middle
+nodes (tra to ma4 11.9 fF, in parallel with the 34 fF of the group's small
+units). Charge from ptd and ptdb and from the bottom plates then reached the
+summing node like extra reference capacitance.
+
+The fixes were made in three steps, each followed by a new extraction. The
+channel keeps 3 um between the summing-side tracks and the array's trunks
+moved apart: 93.8 uV. The switch part was redrawn with the clocks below an
+avss shield and short summing-side tracks (tra to ptd and ptdb 0.7 fF): 71.1
+uV. The trim rows were mirrored so that the top-plate strip clears the middle
+nodes, an avss shield runs between the tra and trb straps, and each column
+gap carries nets of one side only (tra to ma4 6.0 fF, tra to bra 6.7 fF
+against tinp to binp 6.1 fF). The figures of the last step are in the
+results of the README.
+
+4.6 A false crossover of the loop gain near 2 Hz
+------------------------------------------------
+
+On the extraction, ota1_loop read a φ2 crossover of 2 Hz and a margin of
+-135.7 deg at the fast corner (and 2 Hz at cold), while typical and slow read
+89 MHz. The 1 GH DC paths of the bench resonate with Cint near 2 Hz, where
+the loop gain dips through 0 dB. The crossover measures now search from 1
+kHz, far below every loop's crossover and above the DC paths' corner, and
+the fast corner reads 65.4 deg in φ1 and 84.5 deg in φ2.
+
+4.7 Reference gain of the extracted array
+-----------------------------------------
+
+After the coupling fixes the extracted code-16 input gain still read 0.9955
+with chop low and 0.9986 with chop high at typical (integrator1_trim), 0.45
+% under the schematic's 1.0014, because the remaining wiring from the
+reference bottom plates and the trim array adds about 0.42 % to the
+reference charge. The Cref unit is now 12.655 um by 12.61 um (241.39 fF, 1.05
+fF smaller) in the schematic and the layout, and the extraction reads 0.9997
+and 1.0027. The two chop states differ by 0.3 %, against 0.01 % on the
+schematic; the cause has not been traced yet.
+
+4.8 Run time of the extracted leaf
+----------------------------------
+
+Magic lists every finger and every capacitor unit as a device, 462
+transistors and 148 MIM units against 93 and 32 in the schematic, and one
+modulator run at 0 Vref took 34.1 minutes of CPU at typical and 34.2 at cold,
+against a budget of 15 and 20. layout/merge_parallel.py merges the fingers
+that share all their nets into one device of summed width, ng and junction
+areas, gives units of one size on the same nets one device with m, and drops
+the dummies whose terminals are all on one net. The first merge left out the
+devices' pre_layout=0, so the model added its own estimate of junctions to
+the extracted ones, and the common-mode margin at the fast corner read 101.0
+deg against 92.7 deg unmerged. With pre_layout kept, the merged netlist
+reads 65.6 against 65.1 deg of phase margin and 92.6 against 92.7 deg of
+common-mode margin at the fast corner, 75.5 against 69.5 uV of settling error
+at the slow corner, and the same code-16 gain within 0.00002, and a run takes
+12.6 minutes at typical and 12.2 at cold.
+
+4.9 The leaf alone in its own configuration
+-------------------------------------------
+
+signoff/integrator1.toml first ran the modulator's ota1_loop deck, which
+loads the leaf with integrator2_leaf and feeds it from the bias cell. The
+configuration of kind analog refused the row because those blocks are not
+drawn. The leaf's own deck, benches/ota1_loop_leaf.sp, feeds the leaf from
+ideal 10 uA references and loads it with the second integrator's input
+capacitance, and the row reads 62.9 deg at the fast corner.

@@ -246,7 +246,7 @@ the status says which part is done.
        sense node and summing nodes as ports, joined by parents. The loop
        benches instantiate the leaves and open the loops at those ports.
      - ota1_loop and ota2_loop at every corner
-     - see section 5; extraction of the integrator1 leaf pending (layout)
+     - see section 6; ota1_loop simulates the extracted integrator1 leaf
    * - R10
      - At the tolerance that completes, a run would take near 25 minutes and
        CI 75 to 90 minutes.
@@ -280,7 +280,8 @@ the status says which part is done.
      - The summing nodes are ports of both leaves, and the loop benches probe
        no device parameter.
      - ota1_loop and ota2_loop, printing the operating point of each copy
-     - see section 5
+     - see section 6; met on the extracted leaf, which ota1_loop reads only
+       at its labelled ports
    * - R14
      - KLU in the configuration would spoil .noise, and 22 transistor runs miss
        the 30-minute aim of CI.
@@ -303,7 +304,9 @@ the status says which part is done.
      - serious
      - The model fault sits in a block that stays schematic.
      - the fault entry naming a model row
-     - not built yet (waits for the model)
+     - the layout fault is a patch to layout/integrator1.py that LVS refuses
+       (signoff/integrator1.toml); the model fault waits for the model and
+       will sit in a block that stays schematic
    * - R17
      - A largest-passing-input figure hides a band of failures below 0.7.
      - serious
@@ -348,3 +351,33 @@ The CI run of ``make test`` repeats them.
      - density.py reads the window that the deck writes, tested with a clock
        start of 3 us
      - fixed
+
+6 Status after the drawing
+==========================
+
+The figures below are on the extracted first integrator, from ``signoff sim
+signoff/modulator.toml BENCH`` at each corner with one ngspice thread a run,
+on the netlist with merged parallel devices that every bench of the
+modulator configuration simulates. The loop-break straps of the level above
+are not in the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Figure
+     - Status
+   * - R9, R13
+     - ota1_loop on the extracted integrator1_leaf loaded by integrator2_leaf:
+       gain 72.8 dB (cold), margin 65.6 deg (fast, φ1), common-mode margin
+       90.7 deg (cold), outputs at 1.51 to 1.52 V in every copy. The leaf
+       alone in signoff/integrator1.toml (ideal bias references, the second
+       integrator's input as capacitors, signoff's unmerged extraction) reads
+       62.9 deg at fast. The benches read the leaf at its labelled ports
+       only.
+     - met on the extraction
+   * - R16
+     - the layout fault draws one Crefa unit as a Cinp unit, and LVS refuses
+       the layout (five units on Cinp, three on Crefa)
+     - layout fault caught; the model fault waits for the model
+

@@ -5,5 +5,5 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-for folder in ("model", "benches"):
+for folder in ("model", "benches", "layout"):
     sys.path.insert(0, str(ROOT / folder))

@@ -20,11 +20,14 @@ def mim_ff(width_um, length_um):
 
 
 def instance_ff(path, name):
-    pattern = re.compile(rf"^{name}\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", re.I | re.M)
+    """Capacitance of one instance, its units (m=) counted."""
+    pattern = re.compile(rf"^{name}\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u(?:\s+m=(\d+))?",
+                         re.I | re.M)
     found = pattern.findall(path.read_text())
     if len(found) != 1:
         raise AssertionError(f"{path.name}: expected one {name}, found {len(found)}")
-    return mim_ff(*map(float, found[0]))
+    width, length, units = found[0]
+    return mim_ff(float(width), float(length)) * int(units or 1)
 
 
 def test_mim_formula_against_the_unit_branch():
@@ -44,6 +47,12 @@ def test_second_integrator_follows_the_table(name, key):
 def test_first_integrator_follows_the_table(name, key):
     table = ntf.read_table()
     assert instance_ff(CIRCUITS / "integrator1_leaf.spice", name) / 1000 == pytest.approx(table[key], rel=0.005)
+
+
+def test_units_are_counted(tmp_path):
+    path = tmp_path / "units.spice"
+    path.write_text("XCa t b cap_cmim w=10u l=10u m=4  $ four units\n")
+    assert instance_ff(path, "XCa") == pytest.approx(4 * mim_ff(10, 10))
 
 
 def test_missing_instance_fails(tmp_path):

@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------------------
+# merge_parallel.py  extracted leaf with parallel devices merged
+# ------------------------------------------------------------------------------
+"""Writes the extracted netlist of a drawn leaf with its parallel devices as
+one device each, for simulation. Magic gives every finger and every
+common-centroid unit as a device of its own, and the PSP model's evaluation
+of them made a modulator run of the extracted leaf about three times slower.
+
+MOS fingers that share gate, bulk and the pair of channel nets become one
+device whose width, ng and junction areas and perimeters are the sums. MIM
+units of one size on the same two nets become one device with m. A device
+whose terminals are all on one net (a dummy) is dropped, since it can carry
+no current and no charge. Every wiring capacitance is kept as it is.
+
+    python3 layout/merge_parallel.py IN.spice OUT.spice
+"""
+import re
+import sys
+from collections import OrderedDict
+
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+UNIT = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError("unparsed value: %s" % text)
+    return float(match.group(1)) * UNIT[match.group(2)]
+
+
+def params(fields):
+    return OrderedDict(field.split("=", 1) for field in fields)
+
+
+def merge(lines):
+    out, mos, mim = [], OrderedDict(), OrderedDict()
+    dropped = 0
+    for line in lines:
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            out.append(line)
+            continue
+        if fields[5:6] and fields[5] in MOS:
+            drain, gate, source, bulk, model = fields[1:6]
+            p = params(fields[6:])
+            if drain == source == gate == bulk:
+                dropped += 1
+                continue
+            channel = tuple(sorted((drain, source)))
+            key = (model, gate, bulk, channel, p["l"])
+            flip = (drain, source) != channel
+            if flip:
+                p["ad"], p["as"] = p["as"], p["ad"]
+                p["pd"], p["ps"] = p["ps"], p["pd"]
+            mos.setdefault(key, []).append(p)
+        elif fields[3:4] == ["cap_cmim"]:
+            top, bottom = fields[1:3]
+            p = params(fields[4:])
+            if top == bottom:
+                dropped += 1
+                continue
+            mim.setdefault((top, bottom, p["w"], p["l"]), []).append(p)
+        else:
+            raise ValueError("unknown device: %s" % line.strip())
+
+    devices = []
+    for (model, gate, bulk, (drain, source), length), group in mos.items():
+        width = sum(value(p["w"]) for p in group)
+        fingers = sum(int(p.get("ng", "1")) for p in group)
+        sums = {k: sum(value(p[k]) for p in group) for k in ("ad", "as", "pd", "ps")}
+        rest = "".join(" %s=%s" % (k, v) for k, v in group[0].items()
+                       if k not in ("w", "l", "ng", "ad", "as", "pd", "ps"))
+        if any(p.get("pre_layout") != group[0].get("pre_layout") for p in group):
+            raise ValueError("fingers of one device differ in pre_layout: %s" % gate)
+        devices.append("X%d %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu%s"
+                       % (len(devices), drain, gate, source, bulk, model, width * 1e6, length,
+                          fingers, sums["ad"] * 1e12, sums["as"] * 1e12, sums["pd"] * 1e6,
+                          sums["ps"] * 1e6, rest))
+    for (top, bottom, width, length), group in mim.items():
+        devices.append("X%d %s %s cap_cmim w=%s l=%s m=%d" % (len(devices), top, bottom, width, length,
+                                                               len(group)))
+    start = next(i for i, line in enumerate(out) if line.lower().startswith(".subckt")) + 1
+    note = ["* written by layout/merge_parallel.py from Magic's extraction",
+            "* %d MOS and %d MIM devices merged into %d; %d shorted dummies dropped"
+            % (sum(len(g) for g in mos.values()), sum(len(g) for g in mim.values()), len(devices), dropped)]
+    return out[:start] + note + devices + out[start:]
+
+
+if __name__ == "__main__":
+    source, target = sys.argv[1:3]
+    text = open(source).read().splitlines()
+    if any(line.startswith("+") for line in text):
+        raise SystemExit("continuation lines are not handled: %s" % source)
+    lines = merge(text)
+    with open(target, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(next(line[2:] for line in lines if line.startswith("* ") and "merged" in line))

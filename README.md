@@ -8,7 +8,7 @@ The circuits are hand-written SPICE on the kit's sg13_hv MOS, rppd and cap_cmim 
 
 The analog part `modulator` holds every transistor block. The trim logic `trim_ctrl` is not built yet, so the transistor runs set the trim code and chop from the testbench through the level shifters.
 
-Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports add the OTA's outputs apart from the nets of Cint, the CMFB sense capacitors and the next stage (otap, otan against outp, outn), the CMFB sense node apart from the sink gates (cmsense against cmgate), and the summing nodes (sump, sumn). The parents `integrator1` and `integrator2` join each pair into one net. The loop benches open the loops at these ports, and the first integrator's leaf is the block that will be drawn.
+Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports add the OTA's outputs apart from the nets of Cint, the CMFB sense capacitors and the next stage (otap, otan against outp, outn), the CMFB sense node apart from the sink gates (cmsense against cmgate), and the summing nodes (sump, sumn). The parents `integrator1` and `integrator2` join each pair into one net. The loop benches open the loops at these ports. The first integrator's leaf is drawn (`layout/integrator1.py`, `doc/layout.rst`).
 
 ```
  inp, inn ──▶[ integrator1 ]── x1 ──▶[ integrator2 ]── x2 ──▶[ comparator + SR ]── d ──┬──▶[ levelshift ]──▶ bitstream
@@ -23,14 +23,14 @@ Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports a
 
 ## 2 Results
 
-Every row of the specification is listed below with its limit. The figures come from the schematic netlists with estimated wire loads, none yet from an extracted layout. The loop and trim figures come from `signoff sim signoff/modulator.toml BENCH` at each corner, and the modulator figures from the CI run of `make test` with the deck as committed (reltol 2.5e-4 to 1.8 us, then 5e-4). Every count equals that of a run at reltol 2.5e-4 throughout (`signoff sim signoff/modulator.toml modulator -j 6`, design failure notes, section 3.3). The model and logic rows have no bench yet and stand on the pending list.
+Every row of the specification is listed below with its limit. Every bench simulates the extracted first integrator (`integrator1_leaf`, drawn by `layout/integrator1.py`, capacitance only, with the parallel fingers and capacitor units that Magic lists apart merged by `layout/merge_parallel.py`) and the schematics of the other blocks with their estimated wire loads. The straps that join the leaf's loop-break pairs belong to the level above and are left out of every extracted figure. The loop and trim figures come from `signoff sim signoff/modulator.toml BENCH` at each corner, and the modulator figures from the CI run of `make test` with the deck as committed (reltol 2.5e-4 to 1.8 us, then 5e-4). Every count equals that of a run at reltol 2.5e-4 throughout (`signoff sim signoff/modulator.toml modulator -j 6`, design failure notes, section 3.3). The model and logic rows have no bench yet and stand on the pending list.
 
 | Row | Limit | Typical | Worst, at | Status | Run |
 |---|---|---|---|---|---|
-| ota1_gain, first OTA DC gain | at least 66 dB, extracted | 74.2 dB | 72.8 dB, cold | met on the schematic; extraction pending (layout) | ota1_loop on integrator1_leaf, schematic |
-| ota1_phase_margin, lower of φ1 and φ2 | at least 60 deg, extracted | 70.2 deg | 67.8 deg, fast (φ1) | met on the schematic; extraction pending (layout) | ota1_loop on integrator1_leaf, schematic |
-| ota1_cm_phase_margin | at least 45 deg | 93.8 deg | 93.0 deg, slow | met | ota1_loop on integrator1_leaf, schematic |
-| integrator1_settling, 0.6 V step in 35 ns | at most 100 uV, slow, extracted | not run (slow only) | 64.4 uV, slow | met on the schematic; extraction pending (layout) | integrator1_step, schematic |
+| ota1_gain, first OTA DC gain | at least 66 dB, extracted | 74.2 dB | 72.8 dB, cold | met on the extraction | ota1_loop on the extracted integrator1_leaf |
+| ota1_phase_margin, lower of φ1 and φ2 | at least 60 deg, extracted | 68.0 deg | 65.6 deg, fast (φ1) | met on the extraction | ota1_loop on the extracted integrator1_leaf |
+| ota1_cm_phase_margin | at least 45 deg | 91.2 deg | 90.7 deg, cold | met | ota1_loop on the extracted integrator1_leaf |
+| integrator1_settling, 0.6 V step in 35 ns | at most 100 uV, slow, extracted | not run (slow only) | 75.5 uV, slow | met on the extraction (64.4 uV on the schematic) | integrator1_step on the extracted integrator1_leaf |
 | ota2_phase_margin | at least 60 deg | 77.6 deg | 75.8 deg, fast (φ1) | met | ota2_loop on integrator2_leaf, schematic |
 | ota2_cm_phase_margin | at least 45 deg | 75.3 deg | 74.5 deg, cold | met | ota2_loop on integrator2_leaf, schematic |
 | bias_startup, ramp of 1 and 100 us | at most 10 us | 0 us | 0 us, every corner | met | bias_startup, schematic |
@@ -49,14 +49,28 @@ Every row of the specification is listed below with its limit. The figures come 
 | trim_setup_slack, trim_hold_slack | at least 0 ns | none | none | pending: trim_ctrl is not built | trim_flow |
 | trim_route | 0 violations | none | none | pending: trim_ctrl is not built | trim_flow |
 
-The project adds its own rows for the trim and chop paths and for the block budgets. They run at every corner on the schematic, except trim_range_mismatch, which runs 5 fixed-seed mismatch samples at typical.
+The drawn first integrator has its own configuration, `signoff/integrator1.toml`, which judges the leaf alone on the netlist that signoff extracts with Magic (unmerged), at every corner. The table below gives its figures (`signoff run signoff/integrator1.toml`, extracted layout).
+
+| Item | Figure |
+|---|---|
+| DRC, the kit's KLayout deck | 0 errors |
+| LVS against `circuits/integrator1_leaf.spice` | match |
+| area | 362.5 um by 291.9 um, 0.103 mm2 |
+| ota1_phase_margin on the leaf alone | 64.3 deg at typical, 62.9 deg at fast (φ1), at least 60 |
+| planted layout fault (one Crefa unit drawn as a Cinp unit) | refused by LVS |
+
+The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ideal 10 uA bias references and the second integrator's input as capacitors (0.27 pF in φ1, 0.02 pF in φ2), because bias and integrator2 are not drawn. That load puts Cs2 straight on the outputs without its sampling gate, and reads 2.7 deg below the modulator configuration's ota1_loop on the real integrator2 leaf at the fast corner. The merged netlist that the modulator configuration simulates reads ota1_loop within 0.5 deg of Magic's unmerged netlist at the fast corner (65.6 against 65.1 deg), and its settling error at the slow corner is 75.5 uV against 69.5 uV, so the merged figures are the ones reported.
+
+The extracted code-16 input gain at typical is 0.9997 with chop low and 1.0027 with chop high (integrator1_trim on the unmerged netlist, the last of three recorded steps in the design failure notes, section 4.5). Architecture section 5 allows 0.1 % between the extracted Cref/Cin ratio at code 16 and 1. The ratio itself is to be read from the extraction by the model's command bench, which is not built yet, and the chop-high gain is 0.27 % from 1, so the item stays on the pending list.
+
+The project adds its own rows for the trim and chop paths and for the block budgets. They run at every corner on the extraction, except trim_range_mismatch, which runs 5 fixed-seed mismatch samples at typical.
 
 | Row | Limit | Typical | Worst, at | Run |
 |---|---|---|---|---|
-| chop_low_input_gain, input against reference gain, code 16 | 0.99 to 1.01 | 1.0014 | 1.0016, cold | integrator1_trim |
-| chop_high_input_gain | -1.01 to -0.99 | -1.0015 | -1.0018, fast | integrator1_trim |
-| trim_range_mismatch, code-16 input gain in 5 samples | 0.971 to 1.029 | 0.9966 to 1.0012 | 0.9966, sample 5 | integrator1_trim |
-| trim_step_code16, trim_step_bit0 to bit3 | 0.15 to 0.23 % a code | 0.190 to 0.195 % | 0.189 to 0.197 % | integrator1_trim |
+| chop_low_input_gain, input against reference gain, code 16 | 0.99 to 1.01 | 0.9997 | CI_LOW | integrator1_trim, extracted |
+| chop_high_input_gain | -1.01 to -0.99 | -1.0027 | CI_HIGH | integrator1_trim, extracted |
+| trim_range_mismatch, code-16 input gain in 5 samples | 0.971 to 1.029 | CI_MM | CI_MMW | integrator1_trim, extracted |
+| trim_step_code16, trim_step_bit0 to bit3 | 0.15 to 0.23 % a code | 0.200 to 0.221 % | CI_STEP | integrator1_trim, extracted |
 | comparator_decision, 1 mV of either sign | at most 10 ns | 0.91 ns | 1.31 ns, slow | comparator_decide |
 | clock_gap_min, clock_gap_max | 1 to 2.5 ns | 1.67 to 1.78 ns | 1.28 ns fast, 2.39 ns slow | clockgen_timing |
 | clock_window_p1, clock_window_p2 | at least 35 ns | 37.2 ns | 35.9 ns, slow | clockgen_timing |
@@ -64,7 +78,7 @@ The project adds its own rows for the trim and chop paths and for the block budg
 
 The trim range of the mismatch row is the reach of codes 0 and 31 around code 16, 1/(1 + 16 × 0.0019) = 0.9705 to 1/(1 - 15 × 0.0019) = 1.0293, so a part inside it can be trimmed.
 
-The run times below are the CPU time of one ngspice thread, measured with the ngspice decks that signoff wrote, five runs at once on 8 cores. The budgets are 15 minutes a run at typical and 20 at cold, and 60 minutes for `.ci/run` on 8 cores, against the specification's aim of 30 minutes.
+The run times below are the CPU time of one ngspice thread. The budgets are 15 minutes a run at typical and 20 at cold, and 60 minutes for `.ci/run` on 8 cores, against the specification's aim of 30 minutes. With the extracted first integrator, one run at 0 Vref took 12.6 minutes at typical and 12.2 minutes at cold on the merged netlist, and 34.1 and 34.2 minutes on Magic's unmerged netlist, whose 462 transistor fingers made the PSP evaluations about three times as many (`signoff sim signoff/modulator.toml modulator --at vin=0 -j 1`, six runs at once on 8 cores). The table below holds the earlier schematic times, measured with the ngspice decks that signoff wrote, five runs at once.
 
 | Run, 288 cycles | reltol 2.5e-4 throughout | 2.5e-4 to 1.8 us, then 5e-4 (committed) |
 |---|---|---|
@@ -92,7 +106,7 @@ The records that run outside CI are in `doc/records.rst` (`make crossings` and `
 
 ## 3 Set-up
 
-The project needs the sign-off command `signoff`, ngspice 45, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off is `signoff run signoff/modulator.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which `make test` prints.
+The project needs the sign-off command `signoff`, ngspice 45, KLayout with the kit's PCells, Magic and netgen, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off is `signoff run signoff/modulator.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which `make test` prints.
 
 The main job simulates the transistor modulator at the typical corner at DC inputs of 0, 0.5 and 0.7 Vref and prints its density of ones:
 
@@ -102,7 +116,7 @@ The tests run the project's own tests, then `signoff run` on each configuration 
 
     make test
 
-`.ci/run` installs what the tests use and calls `make test`. One bench at one corner runs with `make bench BENCH=ota1_loop CORNER=slow`.
+`.ci/run` installs what the tests use and calls `make test`. `make layout` draws the first integrator into `build/gds/`, and `make extract` writes its extraction and the merged netlist that the benches simulate; the targets above run them first. One bench at one corner runs with `make bench BENCH=ota1_loop CORNER=slow`.
 
 The records outside CI run with `make crossings` and `make comparator-offset` (configuration `records/crossings.toml`, results in `doc/records.rst`).
 
@@ -112,6 +126,7 @@ The table lists the parts of the repository.
 
 | Path | Contents |
 |---|---|
+| `layout/` | `integrator1.py`, which draws the first integrator's leaf, and `merge_parallel.py`, which merges the parallel devices of its extraction |
 | `circuits/` | one SPICE subcircuit file a block, the integrator leaves with their parents, and `modulator.spice`, the analog top with estimated wire loads |
 | `benches/` | ngspice testbenches, each printing its figures as `name = number`, and `density.py`, which counts the bits of a modulator run |
 | `model/ntf.py` | Butterworth synthesis, the in-loop gain iteration and the capacitor mapping; writes `model/coefficients.txt` |
@@ -120,4 +135,4 @@ The table lists the parts of the repository.
 | `signoff/` | the locked limits, the project's configuration and the pending list |
 | `records/` | the configuration of the records outside CI, with the crossing corners |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failure notes and the records outside CI |
+| `doc/` | the design review table, the design failure notes, the layout note with its picture (made by `make layout-png`) and the records outside CI |
