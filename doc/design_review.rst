@@ -357,8 +357,9 @@ The CI run of ``make test`` repeats them.
 
 The figures below are on the extracted first integrator, from ``signoff sim
 signoff/modulator.toml BENCH`` at each corner with one ngspice thread a run,
-on the netlist with merged parallel devices that every bench of the
-modulator configuration simulates. The loop-break straps of the level above
+and the modulator figures from the CI run of ``make test``, all on the
+netlist with merged parallel devices that every bench of the modulator
+configuration simulates. The loop-break straps of the level above
 are not in the extraction.
 
 .. list-table::
@@ -380,4 +381,15 @@ are not in the extraction.
      - the layout fault draws one Crefa unit as a Cinp unit, and LVS refuses
        the layout (five units on Cinp, three on Crefa)
      - layout fault caught; the model fault waits for the model
+   * - R8
+     - all 14 modulator runs complete on the extraction (9 corner runs, 5
+       mismatch samples); density error 0 at 0 and 0.5 Vref at every corner
+       and in every sample, 0.0016 at 0.7 Vref
+     - met on the extraction
+   * - R10, R14
+     - 12.6 CPU minutes a run at typical and 12.2 at cold on the merged
+       netlist (34.1 and 34.2 on Magic's unmerged one); ``.ci/run`` 36.7
+       minutes on a free machine
+     - per-run budgets and the 60-minute budget met; the 30-minute aim missed
+       and pending as modulator-runtime
 

@@ -34,10 +34,10 @@ Every row of the specification is listed below with its limit. Every bench simul
 | ota2_phase_margin | at least 60 deg | 77.6 deg | 75.8 deg, fast (φ1) | met | ota2_loop on integrator2_leaf, schematic |
 | ota2_cm_phase_margin | at least 45 deg | 75.3 deg | 74.5 deg, cold | met | ota2_loop on integrator2_leaf, schematic |
 | bias_startup, ramp of 1 and 100 us | at most 10 us | 0 us | 0 us, every corner | met | bias_startup, schematic |
-| modulator_typical, density error at 0, 0.5, 0.7 Vref | at most 0.01, typical | 0, 0, 0.0016 | 0.0016 at 0.7 Vref | met | modulator, schematic |
-| modulator_density, density error at 0 and 0.5 Vref | at most 0.01 | 0, 0 | 0 at every corner | met, every run completes | modulator, schematic |
-| density_mismatch, 5 samples at 0 Vref | at most 0.01, typical | 0 in 4 samples | 0.0039, sample 2 | met, every run completes | modulator, schematic |
-| analog_power | at most 5 mW, typical | 4.27 mW | 4.27 mW, typical (4.88 mW at fast) | met | modulator, schematic |
+| modulator_typical, density error at 0, 0.5, 0.7 Vref | at most 0.01, typical | 0, 0, 0.0016 | 0.0016 at 0.7 Vref | met | modulator, extracted first integrator |
+| modulator_density, density error at 0 and 0.5 Vref | at most 0.01 | 0, 0 | 0 at every corner | met, every run completes | modulator, extracted first integrator |
+| density_mismatch, 5 samples at 0 Vref | at most 0.01, typical | 0 in 5 samples | 0 | met, every run completes | modulator, extracted first integrator |
+| analog_power | at most 5 mW, typical | 4.29 mW | 4.29 mW, typical (4.91 mW at fast) | met | modulator, extracted first integrator |
 | peak_sndr, after trim at 1 kHz | at least 88 dB, model | none | none | pending: the model is not built | model |
 | peak_sndr_stretch | at least 94 dB, model, stretch | none | none | not measured, a stretch row that gates nothing; the model is not built | model |
 | dynamic_range_stretch | at least 96 dB, model, stretch | none | none | not measured, a stretch row that gates nothing; the model is not built | model |
@@ -55,11 +55,11 @@ The drawn first integrator has its own configuration, `signoff/integrator1.toml`
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | LVS against `circuits/integrator1_leaf.spice` | match |
-| area | 362.5 um by 291.9 um, 0.103 mm2 |
+| area | 362.5 um by 291.9 um, 0.106 mm2 |
 | ota1_phase_margin on the leaf alone | 64.3 deg at typical, 62.9 deg at fast (φ1), at least 60 |
 | planted layout fault (one Crefa unit drawn as a Cinp unit) | refused by LVS |
 
-The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ideal 10 uA bias references and the second integrator's input as capacitors (0.27 pF in φ1, 0.02 pF in φ2), because bias and integrator2 are not drawn. That load puts Cs2 straight on the outputs without its sampling gate, and reads 2.7 deg below the modulator configuration's ota1_loop on the real integrator2 leaf at the fast corner. The merged netlist that the modulator configuration simulates reads ota1_loop within 0.5 deg of Magic's unmerged netlist at the fast corner (65.6 against 65.1 deg), and its settling error at the slow corner is 75.5 uV against 69.5 uV, so the merged figures are the ones reported.
+The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ideal 10 uA bias references and the second integrator's input as capacitors (0.27 pF in φ1, 0.02 pF in φ2), because bias and integrator2 are not drawn. That load puts Cs2 straight on the outputs without its sampling gate, and the margin at the fast corner reads 62.9 deg against 65.1 deg with the real integrator2 leaf on the same unmerged netlist. The merged netlist that the modulator configuration simulates reads ota1_loop within 0.5 deg of Magic's unmerged netlist at the fast corner (65.6 against 65.1 deg), and its settling error at the slow corner is 75.5 uV against 69.5 uV, so the merged figures are the ones reported.
 
 The extracted code-16 input gain at typical is 0.9997 with chop low and 1.0027 with chop high (integrator1_trim on the unmerged netlist, the last of three recorded steps in the design failure notes, section 4.5). Architecture section 5 allows 0.1 % between the extracted Cref/Cin ratio at code 16 and 1. The ratio itself is to be read from the extraction by the model's command bench, which is not built yet, and the chop-high gain is 0.27 % from 1, so the item stays on the pending list.
 
@@ -67,10 +67,10 @@ The project adds its own rows for the trim and chop paths and for the block budg
 
 | Row | Limit | Typical | Worst, at | Run |
 |---|---|---|---|---|
-| chop_low_input_gain, input against reference gain, code 16 | 0.99 to 1.01 | 0.9997 | CI_LOW | integrator1_trim, extracted |
-| chop_high_input_gain | -1.01 to -0.99 | -1.0027 | CI_HIGH | integrator1_trim, extracted |
-| trim_range_mismatch, code-16 input gain in 5 samples | 0.971 to 1.029 | CI_MM | CI_MMW | integrator1_trim, extracted |
-| trim_step_code16, trim_step_bit0 to bit3 | 0.15 to 0.23 % a code | 0.200 to 0.221 % | CI_STEP | integrator1_trim, extracted |
+| chop_low_input_gain, input against reference gain, code 16 | 0.99 to 1.01 | 0.9997 | 0.9991, fast | integrator1_trim, extracted |
+| chop_high_input_gain | -1.01 to -0.99 | -1.0027 | -1.0031, cold | integrator1_trim, extracted |
+| trim_range_mismatch, code-16 input gain in 5 samples | 0.971 to 1.029 | 0.9981 to 1.0046 | 0.9981, sample 3 | integrator1_trim, extracted |
+| trim_step_code16, trim_step_bit0 to bit3 | 0.15 to 0.23 % a code | 0.200 to 0.221 % | 0.199 to 0.225 % | integrator1_trim, extracted |
 | comparator_decision, 1 mV of either sign | at most 10 ns | 0.91 ns | 1.31 ns, slow | comparator_decide |
 | clock_gap_min, clock_gap_max | 1 to 2.5 ns | 1.67 to 1.78 ns | 1.28 ns fast, 2.39 ns slow | clockgen_timing |
 | clock_window_p1, clock_window_p2 | at least 35 ns | 37.2 ns | 35.9 ns, slow | clockgen_timing |
@@ -87,7 +87,7 @@ The run times below are the CPU time of one ngspice thread. The budgets are 15 m
 | cold, 0 and 0.5 Vref | not run apart | 9.7 and 9.9 min |
 | slow and fast, 0 and 0.5 Vref | not run apart | 9.4 to 10.3 min |
 
-`.ci/run` on a clean clone of 7e5a7f8 took 26.8 minutes of wall time on 8 cores with nothing else running, of which `make test` took 1607 s, and its 14 modulator runs took 9.8 to 10.7 minutes of wall time each. That meets the 60-minute budget and the specification's aim of 30 minutes. An earlier run on 56c030a, with two record runs of the comparator offset sharing the machine, took 36.8 minutes (make test 2202 s, 13.2 to 15.5 minutes a modulator run), so the margin to 30 minutes depends on the machine being free.
+`.ci/run` on a clean clone of ee69c81, with the extracted first integrator in every bench, took 36.7 minutes of wall time on 8 cores with nothing else running, of which `make test` took 2198 s, and its 14 modulator runs took 12.7 to 15.4 minutes of wall time each with every core busy. That meets the 60-minute budget and misses the specification's aim of 30 minutes, which the schematic run on 7e5a7f8 met at 26.8 minutes (1607 s for `make test`, 9.8 to 10.7 minutes a modulator run).
 
 The loop synthesis of `model/ntf.py` gives the coefficients below (`python3 model/ntf.py`, model). The gain iteration ends at an out-of-band gain of 1.93, not the 1.4 of the specification. With a sign quantizer only fc moves the measured comparator gain K, and the realised out-of-band gain 1/|1 + K·H(-1)|, which ntf.py prints at every iteration, is 2.085 for the design held at 1.4 (K = 1.77) and 1.927 at the end, and it stays between 1.92 and 2.09 at every step of the iteration. The two requirements cannot both hold for this loop (design failure notes, section 1.1), and the row stays on the pending list as unmet with its figure.
 
