@@ -31,7 +31,8 @@ extract: layout
 	$(PYTHON) layout/merge_parallel.py build/extracted/integrator1_leaf.spice build/extracted/integrator1_leaf_merged.spice
 
 # the committed picture of the drawn leaf
-layout-png: layout
+layout-png:
+	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/integrator1.py -rd out=build/gds/integrator1_leaf.gds -rd png=doc/integrator1_layout.png
 
 unit:

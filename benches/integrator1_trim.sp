@@ -140,7 +140,6 @@ xint1 avdd 0 inp inn vrefp vrefn vcm x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db d d
 xint2 avdd 0 x1p x1n vrefp vrefn vcm x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db d db
 + ib2n ib2p integrator2
 
-
 .ic v(x1p)=1.545 v(x1n)=1.455 v(xint1.sump)=1.5 v(xint1.sumn)=1.5
 .ic v(x2p)=1.5 v(x2n)=1.5 v(xint2.sump)=1.5 v(xint2.sumn)=1.5
 

@@ -419,7 +419,8 @@ schematic; the cause has not been traced yet.
 
 Magic lists every finger and every capacitor unit as a device, 462
 transistors and 148 MIM units against 93 and 32 in the schematic, and one
-modulator run at 0 Vref took 34.1 minutes of CPU at typical and 34.2 at cold,
+modulator run at 0 Vref took 34.1 minutes of CPU at typical and 34.2 at cold
+(``signoff sim signoff/modulator.toml modulator --at vin=0 -j 1``, extracted),
 against a budget of 15 and 20. layout/merge_parallel.py merges the fingers
 that share all their nets into one device of summed width, ng and junction
 areas, gives units of one size on the same nets one device with m, and drops
@@ -440,4 +441,5 @@ loads the leaf with integrator2_leaf and feeds it from the bias cell. The
 configuration of kind analog refused the row because those blocks are not
 drawn. The leaf's own deck, benches/ota1_loop_leaf.sp, feeds the leaf from
 ideal 10 uA references and loads it with the second integrator's input
-capacitance, and the row reads 62.9 deg at the fast corner.
+capacitance, and the row reads 62.9 deg at the fast corner (``signoff run
+signoff/integrator1.toml``, extracted).

@@ -6,9 +6,10 @@ one device each, for simulation. Magic gives every finger and every
 common-centroid unit as a device of its own, and the PSP model's evaluation
 of them made a modulator run of the extracted leaf about three times slower.
 
-MOS fingers that share gate, bulk and the pair of channel nets become one
-device whose width, ng and junction areas and perimeters are the sums. MIM
-units of one size on the same two nets become one device with m. A device
+MOS fingers that share gate, bulk, the pair of channel nets and every other
+parameter become one device whose width, ng and junction areas and
+perimeters are the sums. MIM units with the same parameters on the same two
+nets become one device with m. A device
 whose terminals are all on one net (a dummy) is dropped, since it can carry
 no current and no charge. Every wiring capacitance is kept as it is.
 
@@ -19,6 +20,7 @@ import sys
 from collections import OrderedDict
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+SUMMED_MOS = ("w", "ng", "ad", "as", "pd", "ps")
 UNIT = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -31,6 +33,11 @@ def value(text):
 
 def params(fields):
     return OrderedDict(field.split("=", 1) for field in fields)
+
+
+def others(p, summed):
+    """The parameters that must agree for devices to merge, in their order."""
+    return tuple((k, v) for k, v in p.items() if k not in summed)
 
 
 def merge(lines):
@@ -48,11 +55,10 @@ def merge(lines):
                 dropped += 1
                 continue
             channel = tuple(sorted((drain, source)))
-            key = (model, gate, bulk, channel, p["l"])
-            flip = (drain, source) != channel
-            if flip:
+            if (drain, source) != channel:
                 p["ad"], p["as"] = p["as"], p["ad"]
                 p["pd"], p["ps"] = p["ps"], p["pd"]
+            key = (model, gate, bulk, channel, others(p, SUMMED_MOS))
             mos.setdefault(key, []).append(p)
         elif fields[3:4] == ["cap_cmim"]:
             top, bottom = fields[1:3]
@@ -60,26 +66,26 @@ def merge(lines):
             if top == bottom:
                 dropped += 1
                 continue
-            mim.setdefault((top, bottom, p["w"], p["l"]), []).append(p)
+            mim.setdefault((top, bottom, others(p, ("m",))), []).append(p)
         else:
             raise ValueError("unknown device: %s" % line.strip())
 
     devices = []
-    for (model, gate, bulk, (drain, source), length), group in mos.items():
+    for (model, gate, bulk, (drain, source), rest), group in mos.items():
+        rest = OrderedDict(rest)
         width = sum(value(p["w"]) for p in group)
         fingers = sum(int(p.get("ng", "1")) for p in group)
         sums = {k: sum(value(p[k]) for p in group) for k in ("ad", "as", "pd", "ps")}
-        rest = "".join(" %s=%s" % (k, v) for k, v in group[0].items()
-                       if k not in ("w", "l", "ng", "ad", "as", "pd", "ps"))
-        if any(p.get("pre_layout") != group[0].get("pre_layout") for p in group):
-            raise ValueError("fingers of one device differ in pre_layout: %s" % gate)
         devices.append("X%d %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu%s"
-                       % (len(devices), drain, gate, source, bulk, model, width * 1e6, length,
+                       % (len(devices), drain, gate, source, bulk, model, width * 1e6, rest.pop("l"),
                           fingers, sums["ad"] * 1e12, sums["as"] * 1e12, sums["pd"] * 1e6,
-                          sums["ps"] * 1e6, rest))
-    for (top, bottom, width, length), group in mim.items():
-        devices.append("X%d %s %s cap_cmim w=%s l=%s m=%d" % (len(devices), top, bottom, width, length,
-                                                               len(group)))
+                          sums["ps"] * 1e6, "".join(" %s=%s" % kv for kv in rest.items())))
+    for (top, bottom, rest), group in mim.items():
+        rest = OrderedDict(rest)
+        units = sum(int(p.get("m", "1")) for p in group)
+        devices.append("X%d %s %s cap_cmim w=%s l=%s%s m=%d"
+                       % (len(devices), top, bottom, rest.pop("w"), rest.pop("l"),
+                          "".join(" %s=%s" % kv for kv in rest.items()), units))
     start = next(i for i, line in enumerate(out) if line.lower().startswith(".subckt")) + 1
     note = ["* written by layout/merge_parallel.py from Magic's extraction",
             "* %d MOS and %d MIM devices merged into %d; %d shorted dummies dropped"
