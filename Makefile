@@ -9,13 +9,17 @@ KLAYOUT  ?= klayout
 PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all modulator coefficients layout extract layout-png unit signoff test pending bench crossings comparator-offset clean
+.PHONY: all modulator model coefficients layout extract layout-png unit signoff test pending bench crossings comparator-offset datasheet clean
 
 all: modulator
 
 # transistor modulator at typical, DC inputs of the locked rows
 modulator: extract
 	$(SIGNOFF) sim signoff/modulator.toml modulator --corner $(CORNER) --samples 0
+
+# real-number model at one corner, its parameters from that corner's block benches
+model: extract
+	$(SIGNOFF) sim signoff/modulator.toml model --corner $(CORNER) --samples 0
 
 coefficients:
 	$(PYTHON) model/ntf.py --write

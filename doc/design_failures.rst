@@ -443,3 +443,73 @@ drawn. The leaf's own deck, benches/ota1_loop_leaf.sp, feeds the leaf from
 ideal 10 uA references and loads it with the second integrator's input
 capacitance, and the row reads 62.9 deg at the fast corner (``signoff run
 signoff/integrator1.toml``, extracted).
+
+5 Model and trim logic
+======================
+
+5.1 Model run time in Icarus
+----------------------------
+
+The first runs of the loop model took 7.6 s of CPU in Icarus Verilog for one
+tone record of 69632 cycles, so the amplitude sweep and the DC steps of one
+corner would have taken about 25 minutes. The model benches compile the
+same sources with Verilator, which writes the same bits from the same seed
+and takes 0.07 s a record and about 10 s to build. Icarus stays the
+simulator of the reset test.
+
+5.2 A trim start held through reset
+-----------------------------------
+
+trim_ctrl resets its trim_start synchroniser high, so that a pin held high
+through reset starts no search. The first testbench of the model's trim
+search raised trim_start in the same cycle as rst_n and would have waited
+for a trim_done that never came. The testbench now releases reset eight
+cycles ahead and raises trim_start for four cycles.
+
+5.3 Trim groups of unequal wiring
+---------------------------------
+
+The first model took one average trim branch for every code. The extraction
+gives each group of branches its own wiring to its middle node, and group 4
+reads 2.150 fF a branch against an average of 2.132 fF at typical
+(model/capacitors.py on the extracted leaf), so the code-16 ratio read
+1.00023 from the average and 1.00050 from the groups. The parameter file
+now carries the five group capacitances, and the model switches each group
+with its own bit.
+
+5.4 A model fault that moves a model row
+----------------------------------------
+
+The model's figures hold against most slips of the blocks that stay
+schematic, so the first candidates moved nothing or stopped the block
+benches (``signoff sim signoff/modulator.toml model --corner typical`` on a
+patched copy, extracted first integrator).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Parameters
+     - Model at typical
+   * - bias XMo1n 1 um wide in place of 4 um
+     - ota1 loses its tail, the large-signal deck of ota1 stops at its
+       operating point
+     - no figure, a crash
+   * - ota2 XMpq 4 um, 10 um long, or 0.14 um wide
+     - ota2 swing 2.21 to 2.22 V against 2.23 V
+     - 94.6 to 94.8 dB, stable to 0.84
+   * - ota2 XMnc 14 um or 40 um long
+     - ota2 gain 40 dB
+     - 93.2 to 93.3 dB, stable to 0.87
+   * - bias XRr 278 um or 695 um long
+     - ota1 and ota2 unity-gain frequency 31 to 33 MHz
+     - 94.2 to 94.4 dB, stable to 0.87
+   * - ota2 XMnc 5 um wide in place of 0.5 um
+     - ota2 gain 24.8 dB, swing 0.37 V
+     - 70.6 dB, stable to 0
+
+The last is the planted fault tests/faults/ota2_cascode_bias_wide.patch,
+named against the peak_sndr row. The same sweep on hand-edited parameter
+files showed why: a quarter of the slew rate with half the unity-gain
+frequency of both OTAs costs about 1 dB, while ota2 at 20 dB of gain reads
+82.9 dB and half of ota2's swing makes the loop clip from 0.58 Vref.

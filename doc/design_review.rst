@@ -393,3 +393,50 @@ are not in the extraction.
      - per-run budgets and the 60-minute budget met; the 30-minute aim missed
        and pending as modulator-runtime
 
+
+7 Status after the model and the trim logic
+===========================================
+
+The model figures below come from ``signoff sim signoff/modulator.toml
+model model_trim`` at each corner, with the parameters of every run measured
+by its own block benches on the extracted first integrator, and the logic
+figures from ``trim_logic`` and ``trim_flow``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Figure
+     - Status
+   * - R3
+     - the model's SNDR comes from model/spectrum.py on 65536 samples of a
+       tone on bin 5 under a Hann window; peak SNDR 93.59 dB at the slow
+       corner, 93.76 dB at typical
+     - met, model; the stretch row misses at typical and slow
+   * - R5
+     - .noise of the sampling switches integrates to within 2 % of kT/C;
+       the in-band estimate is 11.6 to 14.5 uV with about 9.8 uV of 1/f
+       noise at typical, five times its share
+     - the 88 dB row holds with 5.6 dB; the noise budget is missed and
+       pending as stretch-noise
+   * - R6, S1
+     - trim_ctrl keeps a bit while the chopped difference exceeds 8184; the
+       exact part returns code 16 (trim_logic), and the gain error after
+       trim is at most 0.154 % over 13 parts from -3 % to +3 % on the
+       extracted capacitances (model_trim, fast); the planted threshold of
+       8192 + 8 makes 24 failures
+     - met; the code-16 ratio misses 0.1 % at fast (1.0012) and is pending
+   * - R14
+     - the model's .noise runs keep the configuration's options without KLU,
+       and model/parameters.py stops if the header sets KLU
+     - held
+   * - R16
+     - the model fault is a slip in ota2 (XMnc 5 um wide in place of 0.5 um),
+       which the block benches carry to 24.8 dB of ota2 gain and a peak SNDR
+       of 70.6 dB at typical (design failure notes, section 5.4)
+     - caught by the peak_sndr row
+   * - R17
+     - max_stable_input steps outward in both signs and stops at the first
+       failure, tested on a pattern that fails from 0.63 to 0.66 and passes
+       above (tests/test_figures.py); 0.82 at the slow corner
+     - met, model

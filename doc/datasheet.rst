@@ -1,0 +1,578 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  datasheet of the bohea-shaper modulator
+.. ----------------------------------------------------------------------------
+
+=============================
+bohea-shaper datasheet
+=============================
+
+bohea-shaper is the audio modulator macro of a codec on IHP SG13G2. It is a
+fully differential, second-order, single-bit switched-capacitor delta-sigma
+modulator clocked at 12.288 MHz, with an oversampling ratio of 256 for a
+24 kHz band. Its noise transfer function is a second-order Butterworth
+high-pass whose corner was iterated until the comparator gain measured in the
+nonlinear loop equals the gain assumed by the linear design (Adams et al.,
+Theory and Practical Implementation of a Fifth-Order Sigma-Delta A/D
+Converter, section 3.2). The macro contains the analog part ``modulator``,
+built from sg13_hv transistors, rppd resistors and cap_cmim capacitors with
+1 pF sampling capacitors per side, and the trim logic ``trim_ctrl`` in
+sg13g2_stdcell logic. A 5-bit trim of the input-to-reference capacitor ratio
+of the first integrator removes the gain error in production, and the
+procedure that sets it is given in section 6. The output is a bitstream at
+the 1.2 V logic levels whose density of ones is (1 + Vin/Vref)/2.
+
+1 Ports
+=======
+
+1.1 Macro
+---------
+
+The macro ``bohea_shaper`` has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 14 58
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - inp, inn
+     - in
+     - analog
+     - Differential input, driven through 600 ohm per side
+   * - vrefp, vrefn
+     - in
+     - analog
+     - Reference, 2.0 V and 1.0 V, so that Vref is 1.0 V differential
+   * - vcm
+     - in
+     - analog
+     - Common mode, 1.5 V, for the sampling top plates and the
+       common-mode feedback
+   * - clk
+     - in
+     - avdd
+     - 12.288 MHz clock, 50 % duty, 1 ns edges
+   * - avdd, avss
+     - supply
+     - 3.0 to 3.6 V
+     - Analog supply
+   * - dvdd, dvss
+     - supply
+     - 1.08 to 1.32 V
+     - Logic supply, 1.2 V nominal
+   * - trim_word[4:0]
+     - in
+     - dvdd
+     - Production trim code, applied whenever no search runs
+   * - trim_start
+     - in
+     - dvdd
+     - A rising edge starts the trim search
+   * - rst_n
+     - in
+     - dvdd
+     - Asynchronous reset of the trim logic, active low
+   * - bitstream
+     - out
+     - dvdd
+     - Modulator output, valid at the rising edge of bit_clk
+   * - bit_clk
+     - out
+     - dvdd
+     - φ2 shifted down to the logic supply, for the trim logic and a
+       later decimator
+   * - trim_done
+     - out
+     - dvdd
+     - Asserted when the search has finished
+   * - trim_code[4:0]
+     - out
+     - dvdd
+     - Code found by the search
+
+1.2 Analog part
+---------------
+
+The analog part ``modulator`` holds every transistor block and is the part
+that the transistor-level testbenches simulate. Its ports are listed below.
+Its trim and chop inputs come from ``trim_ctrl`` in the macro, and from the
+testbench in the transistor runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 14 58
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - avdd, avss, dvdd, dvss
+     - supply
+     - as the macro
+     - Analog and logic supplies
+   * - inp, inn, vrefp, vrefn, vcm
+     - in
+     - analog
+     - As the macro
+   * - clk
+     - in
+     - avdd
+     - As the macro
+   * - trim4 to trim0
+     - in
+     - dvdd
+     - Trim code of the reference capacitors, shifted up to avdd inside
+   * - chop
+     - in
+     - dvdd
+     - Low for normal operation. High swaps the input sampling phases,
+       which inverts the input and leaves the offsets in place.
+   * - bitstream, bit_clk
+     - out
+     - dvdd
+     - As the macro
+
+2 Operating conditions
+======================
+
+The conditions below are those at which the specification holds and at
+which every testbench feeds the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Note
+   * - Analog supply avdd (V)
+     - 3.0
+     - 3.3
+     - 3.6
+     -
+   * - Logic supply dvdd (V)
+     - 1.08
+     - 1.2
+     - 1.32
+     -
+   * - Temperature (C)
+     - -20
+     - 27
+     - 85
+     -
+   * - Clock frequency (MHz)
+     -
+     - 12.288
+     -
+     - 50 % duty, 1 ns edges, full avdd swing, fed through 50 ohm in the
+       testbenches
+   * - vrefp (V)
+     -
+     - 2.0
+     -
+     - decoupled by 1 nF at the pin in the testbenches
+   * - vrefn (V)
+     -
+     - 1.0
+     -
+     - decoupled by 1 nF at the pin in the testbenches
+   * - vcm and input common mode (V)
+     -
+     - 1.5
+     -
+     - decoupled by 1 nF at the pin in the testbenches
+   * - Input source impedance (ohm)
+     -
+     - 600
+     -
+     - per side
+   * - Differential DC input for a stable loop
+     - -0.7 Vref
+     -
+     - 0.7 Vref
+     - the stable_input row
+   * - bitstream and bit_clk load (fF)
+     -
+     - 20
+     -
+     - in the testbenches
+
+Full scale (0 dBFS) is a sine of Vref peak differential. The references, the
+common mode and the input must not rise ahead of avdd, because a reference
+above an unpowered avdd forward-biases the wells of the reference switches.
+The testbenches ramp them with avdd in 1 us, and start the clock 1 us after
+the ramp (design failure notes, section 2.5).
+
+The specification is judged at the four corners below. The passives follow
+the process, so slow and cold use the kit's worst-case resistors,
+capacitors and bipolars (wcs), and fast its best-case ones (bcs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - avdd (V)
+     - dvdd (V)
+     - Temperature (C)
+     - Passives
+   * - typical
+     - tt
+     - 3.3
+     - 1.2
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 3.0
+     - 1.08
+     - 85
+     - wcs
+   * - cold
+     - ss
+     - 3.0
+     - 1.08
+     - -20
+     - wcs
+   * - fast
+     - ff
+     - 3.6
+     - 1.32
+     - -20
+     - bcs
+
+Corners that cross these ranges are recorded outside the sign-off in the
+records beyond the locked corners (section 2). At the two crossings that
+join best-case passives with 85 C, the bias current settles 47 % and 57 %
+above its 10 uA design value (``make crossings``, schematic), and the case
+stands on the pending list.
+
+3 Operation
+===========
+
+Both integrators sample on φ1 and integrate on φ2. The comparator decides at
+the rising edge of φ1 and its SR latch holds the decision through the next
+φ2, where it steers the reference of both integrators. bit_clk rises at the
+start of φ2, about 35 ns after the decision has settled, and bitstream is
+read at that edge. The density of ones over many cycles is
+(1 + Vin/Vref)/2 with chop low, and (1 - Vin/Vref)/2 with chop high.
+
+The first 32 bits after the clock starts belong to the start-up of the loop
+and the bias, and the density rows of section 4 count the 256 bits that
+follow. The trim logic holds code 16 and chop low while rst_n is low. rst_n
+is released through a two-stage synchroniser, and trim_word reaches the trim
+array on the third clock edge after the release.
+
+bitstream has 39.2 ns of setup and 41.3 ns of hold to the rising edge of
+bit_clk at the worst corners (slow and fast), printed as setup_ns and
+hold_ns by the level shifter's testbench (``signoff sim
+signoff/modulator.toml levelshift_check`` at each corner, schematic). No
+row holds them.
+
+4 Results
+=========
+
+The table gives every row of the specification with its limit and its figure
+at each corner. It holds the rows of the specification and the project's own
+rows in the configuration ``signoff/modulator.toml``, and the row of the drawn
+first integrator alone in ``signoff/integrator1.toml``. Where a row is set at
+several inputs, the cell gives the figure nearest its limit with its input,
+and the mismatch column gives the worst of the fixed-seed samples at the
+typical corner. An empty cell is a corner at which the row is not set. A
+stretch row is printed and gates nothing.
+
+The source column says what each figure was simulated on, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Source
+     - Simulated on
+   * - model
+     - The real-number SystemVerilog model, with its parameters taken from
+       the block testbenches at the same corner
+   * - extracted
+     - The drawn first integrator from its extracted layout (capacitance
+       only), with every other block from its schematic and estimated wire
+       loads, or the drawn block alone
+   * - schematic
+     - The schematics of the blocks, with estimated wire loads
+   * - logic
+     - The trim logic in simulation or after its flow
+
+The run column names the configuration and the bench. The table is
+generated by ``doc/datasheet_table.py`` from the ``spec/values.csv`` of each
+run folder and from the configurations, and a row with no figure names its
+entry of ``signoff/pending``.
+
+The table below is generated from the run folders that ``make test`` leaves
+after ``signoff run`` on both configurations::
+
+    python3 doc/datasheet_table.py \
+        --config signoff/modulator.toml build/signoff/modulator \
+        --config signoff/integrator1.toml build/signoff/integrator1
+
+.. include:: datasheet_results.rst
+
+5 Curves
+========
+
+5.1 SNDR against input level
+----------------------------
+
+The model bench sweeps a coherent tone on FFT bin 5 (937.5 Hz) after the
+trim search has set the code, in 10 dB steps from -80 to -20 dBFS and then in
+1 dB steps up to -1 dBFS. The SNDR of each level is taken from 65536 samples
+under a Hann window over the 24 kHz band. The peak SNDR row is the highest
+point of this curve, and the dynamic range is the full-scale level over the
+level at which the line through the points from -80 to -40 dBFS crosses 0 dB.
+
+.. figure:: sndr_vs_level.png
+
+   SNDR against input level, model, at the slow corner, which has the
+   lowest peak SNDR of the four (93.59 dB at -2 dBFS). Drawn by
+   ``doc/datasheet_plots.py`` from the ``sndr_sweep.txt`` that the model
+   bench wrote in its run folder (``signoff sim signoff/modulator.toml model
+   --corner slow``).
+
+5.2 Spectrum at peak SNDR
+-------------------------
+
+The spectrum below is that of the level with the highest SNDR, from the same
+sweep.
+
+.. figure:: peak_spectrum.png
+
+   Power spectrum at peak SNDR, Hann window, model, with the 24 kHz band edge
+   marked, at the slow corner and -2 dBFS. Drawn by
+   ``doc/datasheet_plots.py`` from the ``peak_spectrum.txt`` of the same run.
+
+Both plots are redrawn from the model bench's run folder at that corner::
+
+    python3 doc/datasheet_plots.py build/signoff/modulator/spec/model/CORNER
+
+5.3 Layout of the first integrator
+----------------------------------
+
+The first integrator is the drawn block of the macro. Its leaf
+``integrator1_leaf`` is 362.5 um by 291.9 um as drawn, and holds ota1 with its
+common-mode feedback, every switch of the integrator, the common-centroid
+array of the input and reference capacitors, Cint and the trim array
+(first integrator layout note, sections 1 and 2). The other blocks are not
+drawn yet.
+
+.. figure:: integrator1_layout.png
+   :width: 100%
+
+   The drawn first integrator leaf. The picture is made by
+   ``layout/integrator1.py`` (``make layout-png``) from the same script that
+   draws the layout.
+
+6 Gain trim
+===========
+
+6.1 Procedure
+-------------
+
+The gain of the modulator is set by the ratio of the input capacitor Cin to
+the reference capacitor Cref of the first integrator. The trim array adds
+one branch of 1.9 fF (0.19 % of Cref) to Cref on each side for each code
+step. Code 16 is nominal, and codes 0 and 31 move Cref by -3.04 % and
++2.85 %. A higher code adds Cref and so lowers the gain. A tester runs the
+search below once for each part, with rst_n released and the clock running.
+
+1. Apply +0.5 Vref differential at the input (inp at 1.75 V and inn at
+   1.25 V about the 1.5 V common mode) through the 600 ohm source, and hold
+   it until the search ends.
+2. Raise trim_start and hold it high for at least two clock cycles. Only a
+   rising edge starts the search, and trim_start held high through reset
+   starts nothing, so it must be low for at least four clock cycles after
+   rst_n is released.
+3. Wait for trim_done. trim_done falls as the search starts, and trim_ctrl
+   drives the trim code and chop itself until it rises again. trim_word is
+   ignored meanwhile.
+4. Read trim_code[4:0] once trim_done is high. Before that it holds the bits
+   kept so far.
+5. Write trim_code into trim_word. The trim array follows trim_word again
+   from the clock edge at which trim_done rises, so the part runs at the
+   earlier trim_word until the found code is written.
+
+A rising edge of trim_start during a search starts the search again from
+the first bit.
+
+6.2 Search
+----------
+
+The search sets the bits one at a time from the MSB. For each bit, trim_ctrl
+sets the bit and then, first with chop low and then with chop high, waits 64
+cycles for the loop to settle and counts the ones over the next 16384 cycles.
+The difference of the two counts is 8192 times the gain, and the offsets of
+ota1 and the comparator cancel in it. The bit is kept while the difference
+exceeds 8184. One code step moves the difference by about 16 counts, so the
+threshold of 8192 - 8 centres the residual within half a step, and a part
+with exact gain at code 16 returns code 16.
+
+6.3 Time and residual
+---------------------
+
+The search takes 5 × 2 × (64 + 16384) = 164480 cycles, 13.4 ms at
+12.288 MHz, and a few cycles more to synchronise trim_start.
+
+The residual gain error after trim over an untrimmed range of ±3 % is the
+gain_error row of section 4, at most 0.154 % at the fast corner over 13
+parts from -3 % to +3 % (model_trim, model with the capacitances of the
+extracted first integrator, ``signoff sim signoff/modulator.toml model_trim``
+at each corner). The same bench reads the extracted Cref/Cin ratio at code
+16 (ratio_code16) as 1.0005 at typical, 0.9999 at slow and cold and 1.0012
+at fast. It must be within 0.1 % of 1, because any offset there is taken
+from the ±3 % range, and the fast corner misses by 0.02 %, since the wiring
+between the plates stays while the MIM area term follows the capacitor
+corner. That miss is listed in ``signoff/pending``. The steps of each trim bit on the
+extracted first integrator are the trim_step rows of section 4.
+
+7 Noise estimate
+================
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient run. The noise of this clocked circuit is therefore an estimate and
+not a simulation of the switched circuit. It is taken from .noise runs of
+ota1 on its φ2 network and of the sampling switches at each corner, and
+enters the model as input-referred white and 1/f noise from a seeded
+generator. The model's peak SNDR and dynamic range rest on this estimate.
+
+The table gives the in-band noise budget of the design for a -3 dBFS tone at
+85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Budget (rms, in band)
+     - Basis
+   * - Quantization noise of the loop
+     - -104.6 dBFS
+     - ``python3 model/ntf.py``, model of the loop with ideal blocks
+   * - kT/C of Cin and Cref
+     - 6.2 uV
+     - 2kT/(Cin·OSR), calculated
+   * - ota1 thermal noise
+     - 4.2 uV
+     - budget
+   * - Flicker noise of the input pair and the sinks
+     - 2 uV
+     - budget
+   * - Total input-referred
+     - near 10 uV
+     - budget
+
+The estimate is made at every corner by ``model/parameters.py`` inside the
+model benches. The sampling switches (the schematic tgate and nswitch with
+Cin, and with Cref at 1.0 V and 2.0 V) are run in .noise in φ1, and each
+integrates to within 2 % of kT/C. ota1 is run in .noise on its φ2 network
+on the extracted first integrator, with the output noise taken across Cint.
+Its spectrum is fitted as white plus 1/f at 1 kHz and 1 MHz, the white part
+is integrated up to 10 GHz as noise sampled on the capacitors, and both are
+referred to the input by (Cint/2Cin)^2. The model draws the white part once
+a cycle and the 1/f part from eleven first-order sources with corners four
+times apart, all from a seeded generator.
+
+The table gives the estimate at each corner (model bench, parameters from
+the extracted first integrator and the schematic switches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - White, φ1 (uV a sample)
+     - White, φ2 (uV a sample)
+     - 1/f at 1 kHz (nV/sqrt(Hz))
+     - Total in band (uV rms)
+   * - typical
+     - 64.5
+     - 131.1
+     - 140
+     - 13.37
+   * - slow
+     - 67.5
+     - 130.3
+     - 160
+     - 14.46
+   * - cold
+     - 56.6
+     - 109.9
+     - 123
+     - 11.55
+   * - fast
+     - 62.3
+     - 131.9
+     - 127
+     - 12.69
+
+The in-band total counts the 1/f part from one bin of the 65536-point
+record (187.5 Hz) to 24 kHz. It exceeds the budget's 10 uV because the 1/f
+part alone is about 9.8 uV at typical against its 2 uV share, with the PMOS
+sources and NMOS sinks of ota1 as large as its input pair. The peak SNDR
+row keeps 5.6 dB at the worst corner, and the stretch rows are missed at
+some corners, as section 4 shows.
+
+8 Out-of-band gain
+==================
+
+The specification asks for an out-of-band gain of about 1.4 (3 dB), and for
+the comparator gain measured in the loop to equal the gain assumed in the
+linear design (Adams et al., sections 1 and 3.2). The two cannot both hold
+for this loop. A sign quantizer makes the loop blind to the scale of its
+filter, so only the corner frequency fc moves the measured gain K. The
+out-of-band gain that the loop really realises is ``1/|1 + K·H(-1)|``, and
+it lies near 2 at every fc.
+
+The table gives the loop at four corner frequencies, from the comparator gain
+measured over a DC sweep and the realised gain of ``model/ntf.py`` (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - fc (fs)
+     - Designed out-of-band gain
+     - Measured comparator gain K
+     - Realised out-of-band gain
+   * - 0.078
+     - 1.416
+     - 1.771
+     - 2.085
+   * - 0.100
+     - 1.565
+     - 1.432
+     - 2.071
+   * - 0.120
+     - 1.717
+     - 1.174
+     - 1.961
+   * - 0.145
+     - 1.933
+     - 1.001
+     - 1.935
+
+A design held at 1.4 (fc = 0.078 fs) is therefore no gentler than the
+iterated one. The iteration ends at fc = 0.1452 fs with K = 0.996 and a
+designed out-of-band gain of 1.93, and ``python3 model/ntf.py`` prints the
+realised gain at every step, 2.085 at the first and 1.927 at the last. The
+design keeps fc = 0.145 fs, and the out-of-band gain stays on the pending
+list as unmet at 1.93 (design failure notes, section 1.1). The stable_input
+row of the model checks the loop at 0.7 Vref at every corner.
+
+9 Open items
+============
+
+The file ``signoff/pending`` is the project's list of what is not met or not
+built yet, one item a line with its reason. It holds every binding row that
+has no figure yet or misses its limit, the out-of-band gain of section 8, the
+run time of the sign-off against its aim, and the cases recorded beyond the
+locked corners. No release is cut while a binding row stands there, except a
+row shown out of reach by analysis and three recorded attempts, which stays
+printed as unmet with its best figure.

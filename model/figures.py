@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------------------
+# figures.py  peak SNDR, dynamic range and stable input of the model
+# ------------------------------------------------------------------------------
+import numpy as np
+
+SMALL_SIGNAL_DBFS = (-80.0, -40.0)
+STABLE_STEP = 0.01
+STABLE_LIMIT = 0.9
+DENSITY_TOLERANCE = 0.01
+
+
+def amplitude_sweep():
+    """Input levels in dBFS: 10 dB steps from -80 to -20, then 1 dB steps up to -1."""
+    return [float(level) for level in range(-80, -20, 10)] + [float(level) for level in range(-20, 0)]
+
+
+def peak_sndr(levels, sndrs):
+    """Highest SNDR of the sweep and the level it was read at."""
+    levels, sndrs = _paired(levels, sndrs)
+    best = int(np.argmax(sndrs))
+    return float(sndrs[best]), float(levels[best])
+
+
+def dynamic_range(levels, sndrs, small_signal=SMALL_SIGNAL_DBFS):
+    """Full scale over the level where the line through the small-signal points crosses 0 dB."""
+    levels, sndrs = _paired(levels, sndrs)
+    chosen = (levels >= small_signal[0]) & (levels <= small_signal[1])
+    if np.count_nonzero(chosen) < 2:
+        raise ValueError(f"fewer than two sweep points between {small_signal[0]} and {small_signal[1]} dBFS")
+    slope, intercept = np.polyfit(levels[chosen], sndrs[chosen], 1)
+    if slope <= 0:
+        raise ValueError(f"the small-signal SNDR does not rise with level (slope {slope:.3f})")
+    return float(intercept / slope)
+
+
+def stable_step_passes(ones, cycles, clipped_cycles, vin, tolerance=DENSITY_TOLERANCE):
+    """A DC step passes when no state reached its clip level and the density tracks the input."""
+    if cycles <= 0 or not 0 <= ones <= cycles or clipped_cycles < 0:
+        raise ValueError(f"impossible step record: {ones} ones, {clipped_cycles} clipped, {cycles} cycles")
+    return clipped_cycles == 0 and abs(ones / cycles - (1 + vin) / 2) <= tolerance
+
+
+def last_pass_before_failure(steps, passes):
+    """Last passing step before the first failure, stepping outward from 0.
+
+    A step that fails ends the walk, so passes above a band of failures are
+    never counted. With no failure the largest step stands, and with a
+    failure at the first step the figure is 0.
+    """
+    if len(steps) != len(passes) or not len(steps):
+        raise ValueError("steps and results differ in length or are empty")
+    magnitudes = [abs(step) for step in steps]
+    if any(later <= earlier for earlier, later in zip(magnitudes, magnitudes[1:])):
+        raise ValueError("steps must move outward from 0")
+    last = 0.0
+    for magnitude, passed in zip(magnitudes, passes):
+        if not passed:
+            break
+        last = magnitude
+    return last
+
+
+def max_stable_input(positive, negative):
+    """The worse sign: each argument is (steps, passes) of one sign, outward from 0."""
+    return min(last_pass_before_failure(*positive), last_pass_before_failure(*negative))
+
+
+def stable_steps(step=STABLE_STEP, limit=STABLE_LIMIT):
+    count = int(round(limit / step))
+    return [round(step * k, 6) for k in range(1, count + 1)]
+
+
+def _paired(levels, sndrs):
+    levels = np.asarray(levels, dtype=float)
+    sndrs = np.asarray(sndrs, dtype=float)
+    if levels.shape != sndrs.shape or levels.ndim != 1 or levels.size == 0:
+        raise ValueError("levels and SNDRs differ in shape or are empty")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(sndrs))):
+        raise ValueError("a level or an SNDR is not finite")
+    return levels, sndrs

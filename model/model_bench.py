@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_bench.py  peak SNDR, dynamic range and stable input of the model
+# ------------------------------------------------------------------------------
+"""Command bench of the loop model at one corner.
+
+The block benches of parameters.py set the model's parameters at this corner,
+trim_ctrl finds the trim code on the model at +0.5 Vref, and the model is then
+swept in level with a coherent tone and stepped in DC input.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import figures  # noqa: E402
+import simulate  # noqa: E402
+import spectrum  # noqa: E402
+
+OSR = 256
+LEAD_CYCLES = 4096
+RECORD_CYCLES = spectrum.SAMPLES
+TRIM_PARTS_SEED = 7
+
+
+def run_folder():
+    value = os.environ.get("SIGNOFF_DIR")
+    if not value or not Path(value).is_dir():
+        raise RuntimeError("SIGNOFF_DIR is not set to a folder")
+    return Path(value)
+
+
+def base_seed():
+    """The sample's seed where signoff gives one, else 1."""
+    value = os.environ.get("SIGNOFF_SEED", "")
+    return int(value) if value.strip() else 1
+
+
+def corner_parameters(folder):
+    """Run the block benches of this corner and return the parameter file."""
+    path = folder / "parameters.txt"
+    result = subprocess.run([sys.executable, str(simulate.ROOT / "model" / "parameters.py"), "--out", str(path)],
+                            capture_output=True, text=True)
+    (folder / "parameters.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not path.is_file():
+        raise RuntimeError(f"parameters.py failed (see {folder / 'parameters.log'}):\n{result.stderr[-2000:]}")
+    return path
+
+
+def build_benches(folder):
+    loop = simulate.build("model_tb", [simulate.MODEL, simulate.ROOT / "model" / "model_tb.sv"], folder)
+    trim = simulate.build("trim_loop_tb", [simulate.MODEL, simulate.TRIM_CTRL,
+                                           simulate.ROOT / "model" / "trim_loop_tb.sv"], folder)
+    return loop, trim
+
+
+def trim_search(binary, parameters, folder, cin_scale=1.0, seed=TRIM_PARTS_SEED):
+    found = simulate.run(binary, {"params": parameters, "seed": seed, "cin_scale": f"{cin_scale:.9f}"}, folder)
+    if "trim_code" not in found:
+        raise RuntimeError("trim_loop_tb printed no trim_code")
+    code = int(found["trim_code"])
+    if not 0 <= code <= 31:
+        raise RuntimeError(f"trim code {code} out of range")
+    return code
+
+
+# ---------------------------------------------------------------- amplitude sweep
+def tone_record(binary, parameters, folder, level_dbfs, code, seed):
+    bits_path = folder / "tone_bits.txt"
+    simulate.run(binary, {"params": parameters, "seed": seed, "mode": "tone",
+                          "level": f"{10 ** (level_dbfs / 20):.9f}", "cycles": RECORD_CYCLES,
+                          "lead": LEAD_CYCLES, "trim": code, "bits": bits_path}, folder)
+    bits = np.array(simulate.read_bits(bits_path, RECORD_CYCLES), dtype=float)
+    return 2 * bits - 1
+
+
+def sweep(binary, parameters, folder, code, seed):
+    levels = figures.amplitude_sweep()
+    sndrs, records = [], []
+    for index, level in enumerate(levels):
+        record = tone_record(binary, parameters, folder, level, code, seed + index)
+        sndrs.append(spectrum.sndr_db(record, OSR)[0])
+        records.append(record)
+    return levels, sndrs, records
+
+
+# ---------------------------------------------------------------- DC steps
+def stable_walk(binary, parameters, folder, code, sign, seed):
+    steps, passes = [], []
+    bits_path = folder / "dc_bits.txt"
+    for index, step in enumerate(figures.stable_steps()):
+        vin = sign * step
+        found = simulate.run(binary, {"params": parameters, "seed": seed + index, "mode": "dc",
+                                      "level": f"{vin:.6f}", "cycles": RECORD_CYCLES, "lead": 0,
+                                      "trim": code, "bits": bits_path}, folder)
+        for name in ("ones", "clipped_cycles"):
+            if name not in found:
+                raise RuntimeError(f"model_tb printed no {name} at {vin}")
+        steps.append(vin)
+        passes.append(figures.stable_step_passes(int(found["ones"]), RECORD_CYCLES,
+                                                 int(found["clipped_cycles"]), vin))
+        if not passes[-1]:
+            break
+    return steps, passes
+
+
+def write_sweep(folder, levels, sndrs, record):
+    """Sweep and peak spectrum, for the datasheet's plots."""
+    lines = ["# level_dbfs sndr_db, written by model/model_bench.py"]
+    lines += [f"{level:.1f} {sndr:.3f}" for level, sndr in zip(levels, sndrs)]
+    (folder / "sndr_sweep.txt").write_text("\n".join(lines) + "\n")
+    power = spectrum.power_spectrum(record)
+    frequency = np.arange(power.size) * (12.288e6 / record.size)
+    floor = np.finfo(float).tiny
+    lines = ["# frequency_hz power_dbfs, Hann window, written by model/model_bench.py"]
+    lines += [f"{f:.3f} {10 * np.log10(max(p, floor) / 0.5):.3f}" for f, p in zip(frequency, power)]
+    (folder / "peak_spectrum.txt").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    folder = run_folder()
+    seed = base_seed()
+    parameters = corner_parameters(folder)
+    values = simulate.read_parameters(parameters)
+    loop, trim = build_benches(folder)
+
+    code = trim_search(trim, parameters, folder)
+    levels, sndrs, records = sweep(loop, parameters, folder, code, 100 * seed)
+    peak, peak_level = figures.peak_sndr(levels, sndrs)
+    dynamic = figures.dynamic_range(levels, sndrs)
+    write_sweep(folder, levels, sndrs, records[levels.index(peak_level)])
+
+    positive = stable_walk(loop, parameters, folder, code, +1, 1000 * seed)
+    negative = stable_walk(loop, parameters, folder, code, -1, 2000 * seed)
+    stable = figures.max_stable_input(positive, negative)
+
+    print(f"trim_code = {code}")
+    print(f"noise_in_band_uv = {values['noise_in_band_uv']:.3f}")
+    print(f"peak_level_dbfs = {peak_level:.1f}")
+    print(f"peak_sndr_db = {peak:.2f}")
+    print(f"dynamic_range_db = {dynamic:.2f}")
+    print(f"max_stable_positive = {figures.last_pass_before_failure(*positive):.2f}")
+    print(f"max_stable_negative = {figures.last_pass_before_failure(*negative):.2f}")
+    print(f"max_stable_input = {stable:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,2 @@
+* MIM core card for the MIM reader tests
+.model cmim_core C (TC1=3.6E-6 TC2=2E-9 TNOM=27 CJ=cap_carea CJSW=40E-18)

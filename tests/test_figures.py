@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# test_figures.py  peak SNDR, dynamic range and stable input
+# ------------------------------------------------------------------------------
+import pytest
+
+import figures
+
+
+def test_sweep_levels():
+    levels = figures.amplitude_sweep()
+    assert levels[0] == -80 and levels[-1] == -1
+    assert levels[5] == -30 and levels[6] == -20 and levels[7] == -19
+    assert len(levels) == 26
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_in_both_orders(order):
+    levels = [-20.0, -6.0, -3.0, -1.0][::order]
+    sndrs = [70.0, 88.5, 91.0, 40.0][::order]
+    assert figures.peak_sndr(levels, sndrs) == (91.0, -3.0)
+
+
+def test_dynamic_range_of_a_known_line():
+    # SNDR = level + 96 on the small-signal points: the line crosses 0 dB at -96 dBFS
+    levels = [-80.0, -70.0, -60.0, -50.0, -40.0, -30.0, -3.0]
+    sndrs = [16.0, 26.0, 36.0, 46.0, 56.0, 60.0, 20.0]
+    assert figures.dynamic_range(levels, sndrs) == pytest.approx(96.0)
+
+
+def test_dynamic_range_needs_small_signal_points():
+    with pytest.raises(ValueError):
+        figures.dynamic_range([-30.0, -20.0], [60.0, 70.0])
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(ValueError):
+        figures.peak_sndr([-20.0, -10.0], [float("nan"), 60.0])
+    with pytest.raises(ValueError):
+        figures.peak_sndr([-20.0], [60.0, 70.0])
+
+
+def test_hole_below_the_limit_is_not_hidden():
+    # fails from 0.63 to 0.66 and passes again above: the figure is 0.62, never 0.73
+    steps = figures.stable_steps()
+    passes = [not (0.63 <= step <= 0.66) and step <= 0.73 for step in steps]
+    assert figures.last_pass_before_failure(steps, passes) == pytest.approx(0.62)
+
+
+def test_worse_sign_stands():
+    steps = figures.stable_steps()
+    positive = (steps, [step <= 0.81 for step in steps])
+    negative = ([-step for step in steps], [step <= 0.74 for step in steps])
+    assert figures.max_stable_input(positive, negative) == pytest.approx(0.74)
+    assert figures.max_stable_input(negative, positive) == pytest.approx(0.74)
+
+
+def test_no_failure_and_first_failure():
+    steps = figures.stable_steps()
+    assert figures.last_pass_before_failure(steps, [True] * len(steps)) == pytest.approx(0.9)
+    assert figures.last_pass_before_failure(steps, [False] + [True] * (len(steps) - 1)) == 0.0
+
+
+def test_steps_must_move_outward():
+    with pytest.raises(ValueError):
+        figures.last_pass_before_failure([0.02, 0.01], [True, True])
+    with pytest.raises(ValueError):
+        figures.last_pass_before_failure([0.01], [True, False])
+
+
+def test_step_verdict():
+    # 0.5 Vref wants a density of 0.75
+    assert figures.stable_step_passes(49152, 65536, 0, 0.5)
+    assert not figures.stable_step_passes(49152 + 700, 65536, 0, 0.5)
+    assert not figures.stable_step_passes(49152, 65536, 1, 0.5)
+    assert not figures.stable_step_passes(16384, 65536, 0, 0.5)
+    with pytest.raises(ValueError):
+        figures.stable_step_passes(70000, 65536, 0, 0.5)

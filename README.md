@@ -6,7 +6,7 @@ The circuits are hand-written SPICE on the kit's sg13_hv MOS, rppd and cap_cmim 
 
 ## 1 Block diagram
 
-The analog part `modulator` holds every transistor block. The trim logic `trim_ctrl` is not built yet, so the transistor runs set the trim code and chop from the testbench through the level shifters.
+The analog part `modulator` holds every transistor block. The trim logic `trim_ctrl` (`logic/trim_ctrl.sv`, synthesised to sg13g2_stdcell by `flow/trim_flow.sh`) runs the production trim search. The transistor runs set the trim code and chop from the testbench through the level shifters, and the model runs the search with `trim_ctrl` in its loop. The datasheet is `doc/datasheet.rst`.
 
 Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports add the OTA's outputs apart from the nets of Cint, the CMFB sense capacitors and the next stage (otap, otan against outp, outn), the CMFB sense node apart from the sink gates (cmsense against cmgate), and the summing nodes (sump, sumn). The parents `integrator1` and `integrator2` join each pair into one net. The loop benches open the loops at these ports. The first integrator's leaf is drawn (`layout/integrator1.py`, `doc/layout.rst`).
 
@@ -23,7 +23,7 @@ Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports a
 
 ## 2 Results
 
-Every row of the specification is listed below with its limit. Every bench simulates the extracted first integrator (`integrator1_leaf`, drawn by `layout/integrator1.py`, capacitance only, with the parallel fingers and capacitor units that Magic lists apart merged by `layout/merge_parallel.py`) and the schematics of the other blocks with their estimated wire loads. The straps that join the leaf's loop-break pairs belong to the level above and are left out of every extracted figure. The loop and trim figures come from `signoff sim signoff/modulator.toml BENCH` at each corner, and the modulator figures from the CI run of `make test` with the deck as committed (reltol 2.5e-4 to 1.8 us, then 5e-4). Every count equals that of a run at reltol 2.5e-4 throughout (`signoff sim signoff/modulator.toml modulator -j 6`, design failure notes, section 3.3). The model and logic rows have no bench yet and stand on the pending list.
+Every row of the specification is listed below with its limit. Every bench simulates the extracted first integrator (`integrator1_leaf`, drawn by `layout/integrator1.py`, capacitance only, with the parallel fingers and capacitor units that Magic lists apart merged by `layout/merge_parallel.py`) and the schematics of the other blocks with their estimated wire loads. The straps that join the leaf's loop-break pairs belong to the level above and are left out of every extracted figure. The loop and trim figures come from `signoff sim signoff/modulator.toml BENCH` at each corner, and the modulator figures from the CI run of `make test` with the deck as committed (reltol 2.5e-4 to 1.8 us, then 5e-4). Every count equals that of a run at reltol 2.5e-4 throughout (`signoff sim signoff/modulator.toml modulator -j 6`, design failure notes, section 3.3). The model rows come from the real-number model (`model/modulator_model.sv`, run with Verilator) with its parameters from the block benches of `model/parameters.py` at the same corner, on the extracted first integrator, from `signoff sim signoff/modulator.toml model model_trim` at each corner; the logic rows from `trim_logic` and `trim_flow`, which run once. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
 | Row | Limit | Typical | Worst, at | Status | Run |
 |---|---|---|---|---|---|
@@ -38,16 +38,16 @@ Every row of the specification is listed below with its limit. Every bench simul
 | modulator_density, density error at 0 and 0.5 Vref | at most 0.01 | 0, 0 | 0 at every corner | met, every run completes | modulator, extracted first integrator |
 | density_mismatch, 5 samples at 0 Vref | at most 0.01, typical | 0 in 5 samples | 0 | met, every run completes | modulator, extracted first integrator |
 | analog_power | at most 5 mW, typical | 4.29 mW | 4.29 mW, typical (4.91 mW at fast) | met | modulator, extracted first integrator |
-| peak_sndr, after trim at 1 kHz | at least 88 dB, model | none | none | pending: the model is not built | model |
-| peak_sndr_stretch | at least 94 dB, model, stretch | none | none | not measured, a stretch row that gates nothing; the model is not built | model |
-| dynamic_range_stretch | at least 96 dB, model, stretch | none | none | not measured, a stretch row that gates nothing; the model is not built | model |
-| stable_input | at least 0.7 Vref, model | none | none | pending: the model is not built | model |
-| gain_error, after trim over ±3 % | at most 0.3 %, model with extracted capacitances | none | none | pending: the model trim search is not built | model_trim |
-| model_agreement, density at 0 and 0.5 Vref | at most 0.01 | none | none | pending: the model is not built | model_agreement |
-| trim_bench | 0 failures | none | none | pending: trim_ctrl is not built | trim_logic |
-| trim_reset | 0 unknown outputs | none | none | pending: trim_ctrl is not built | trim_logic |
-| trim_setup_slack, trim_hold_slack | at least 0 ns | none | none | pending: trim_ctrl is not built | trim_flow |
-| trim_route | 0 violations | none | none | pending: trim_ctrl is not built | trim_flow |
+| peak_sndr, after trim at 1 kHz | at least 88 dB, model | 93.76 dB | 93.59 dB, slow | met | model |
+| peak_sndr_stretch | at least 94 dB, model, stretch | 93.76 dB | 93.59 dB, slow | missed at typical and slow, a stretch row that gates nothing | model |
+| dynamic_range_stretch | at least 96 dB, model, stretch | 95.23 dB | 95.15 dB, slow | missed except at cold, a stretch row that gates nothing | model |
+| stable_input | at least 0.7 Vref, model | 0.84 | 0.82, slow | met | model |
+| gain_error, after trim over ±3 % | at most 0.3 %, model with extracted capacitances | 0.140 % | 0.154 %, fast | met | model_trim |
+| model_agreement, density at 0 and 0.5 Vref | at most 0.01 | 0 | MODEL-AGREEMENT-WORST | met | model_agreement, model and extracted first integrator |
+| trim_bench | 0 failures | 0 | 0 | met | trim_logic |
+| trim_reset | 0 unknown outputs | 0 | 0 | met | trim_logic |
+| trim_setup_slack, trim_hold_slack | at least 0 ns | 27.136 ns, 0.124 ns | slow and fast with 5 % derate | met | trim_flow |
+| trim_route | 0 violations | 0 | 0 | met | trim_flow |
 
 The drawn first integrator has its own configuration, `signoff/integrator1.toml`, which judges the leaf alone on the netlist that signoff extracts with Magic (unmerged), at every corner. The table below gives its figures (`signoff run signoff/integrator1.toml`, extracted layout).
 
@@ -61,7 +61,9 @@ The drawn first integrator has its own configuration, `signoff/integrator1.toml`
 
 The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ideal 10 uA bias references and the second integrator's input as capacitors (0.27 pF in φ1, 0.02 pF in φ2), because bias and integrator2 are not drawn. That load puts Cs2 straight on the outputs without its sampling gate, and the margin at the fast corner reads 62.9 deg against 65.1 deg with the real integrator2 leaf on the same unmerged netlist. The merged netlist that the modulator configuration simulates reads ota1_loop within 0.5 deg of Magic's unmerged netlist at the fast corner (65.6 against 65.1 deg), and its settling error at the slow corner is 75.5 uV against 69.5 uV, so the merged figures are the ones reported.
 
-The extracted code-16 input gain at typical is 0.9997 with chop low and 1.0027 with chop high (integrator1_trim on the unmerged netlist, the last of three recorded steps in the design failure notes, section 4.5). Architecture section 5 allows 0.1 % between the extracted Cref/Cin ratio at code 16 and 1. The ratio itself is to be read from the extraction by the model's command bench, which is not built yet, and the chop-high gain is 0.27 % from 1, so the item stays on the pending list.
+The extracted code-16 input gain at typical is 0.9997 with chop low and 1.0027 with chop high (integrator1_trim on the unmerged netlist, the last of three recorded steps in the design failure notes, section 4.5). Architecture section 5 allows 0.1 % between the extracted Cref/Cin ratio at code 16 and 1. model_trim reads that ratio from the extraction as 1.0005 at typical, 0.9999 at slow and cold and 1.0012 at fast, so the fast corner misses by 0.02 %, and the item stays on the pending list with the untraced 0.3 % between the chop states.
+
+The model's noise is an estimate from .noise, since ngspice has no periodic noise analysis: 11.6 to 14.5 uV rms in band, input-referred, of which about 9.8 uV at typical is 1/f noise of ota1, five times its budget. That costs the stretch rows, and it stands on the pending list (stretch-noise). The planted faults are four: the bias start-up device opened (bias_startup), one Crefa unit drawn as a Cinp unit (LVS), the ota2 cascode bias diode drawn 5 um wide in place of 0.5 um (peak_sndr falls to 70.6 dB at typical, model), and the trim threshold on the wrong side of 8192 (trim_bench, 24 failures).
 
 The project adds its own rows for the trim and chop paths and for the block budgets. They run at every corner on the extraction, except trim_range_mismatch, which runs 5 fixed-seed mismatch samples at typical.
 
@@ -106,7 +108,7 @@ The records that run outside CI are in `doc/records.rst` (`make crossings` and `
 
 ## 3 Set-up
 
-The project needs the sign-off command `signoff`, ngspice 45, KLayout with the kit's PCells, Magic and netgen, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off is `signoff run signoff/modulator.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which `make test` prints.
+The project needs the sign-off command `signoff`, ngspice 45, KLayout with the kit's PCells, Magic and netgen, Verilator 5 and Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (matplotlib only to redraw the datasheet's plots), and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off is `signoff run signoff/modulator.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which `make test` prints.
 
 The main job simulates the transistor modulator at the typical corner at DC inputs of 0, 0.5 and 0.7 Vref and prints its density of ones:
 
@@ -116,7 +118,7 @@ The tests run the project's own tests, then `signoff run` on each configuration 
 
     make test
 
-`.ci/run` installs what the tests use and calls `make test`. `make layout` draws the first integrator into `build/gds/`, and `make extract` writes its extraction and the merged netlist that the benches simulate; the targets above run them first. One bench at one corner runs with `make bench BENCH=ota1_loop CORNER=slow`.
+`.ci/run` installs what the tests use and calls `make test`. `make layout` draws the first integrator into `build/gds/`, and `make extract` writes its extraction and the merged netlist that the benches simulate; the targets above run them first. One bench at one corner runs with `make bench BENCH=ota1_loop CORNER=slow`, and the model at one corner with `make model CORNER=slow`.
 
 The records outside CI run with `make crossings` and `make comparator-offset` (configuration `records/crossings.toml`, results in `doc/records.rst`).
 
@@ -132,7 +134,12 @@ The table lists the parts of the repository.
 | `model/ntf.py` | Butterworth synthesis, the in-loop gain iteration and the capacitor mapping; writes `model/coefficients.txt` |
 | `model/spectrum.py` | SNDR of a coherent tone under a periodic Hann window |
 | `model/trim_search.py` | count model of the trim search |
+| `model/modulator_model.sv`, `model/*_tb.sv` | real-number model of the loop and its testbenches |
+| `model/parameters.py`, `model/capacitors.py`, `model/decks/` | block benches that set the model's parameters at a corner, and the capacitances read from the extraction |
+| `model/model_bench.py`, `model_trim.py`, `model_agreement.py` | command benches of the model, the trim and the agreement with the transistors |
+| `logic/` | `trim_ctrl.sv`, its testbench on the model, its reset test and `trim_logic.sh` |
+| `flow/` | the OpenROAD flow configuration of trim_ctrl and `trim_flow.sh` |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
 | `records/` | the configuration of the records outside CI, with the crossing corners |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failure notes, the layout note with its picture (made by `make layout-png`) and the records outside CI |
+| `doc/` | the datasheet with its plots (`datasheet_plots.py`) and its generated results table (`datasheet_table.py`), the design review table, the design failure notes, the layout note with its picture (made by `make layout-png`) and the records outside CI |
