@@ -504,12 +504,33 @@ patched copy, extracted first integrator).
    * - bias XRr 278 um or 695 um long
      - ota1 and ota2 unity-gain frequency 31 to 33 MHz
      - 94.2 to 94.4 dB, stable to 0.87
-   * - ota2 XMnc 5 um wide in place of 0.5 um
-     - ota2 gain 24.8 dB, swing 0.37 V
-     - 70.6 dB, stable to 0
+   * - ota2 XMnc 2 um or 3 um wide in place of 0.5 um
+     - ota2 gain 39 to 48 dB, swing down to 1.49 V at slow
+     - 92.6 to 94.9 dB, stable to 0.78 or more at every corner
+   * - ota2 XMnc 5 um wide
+     - ota2 gain 22 to 28 dB at typical, cold and fast; at slow the loop
+       gain of ota2 stays under 0 dB and its block bench stops
+     - 59.7 to 89.4 dB, but no figure at slow, so CI counted a crash
+   * - ota2 XMnc 4 um wide
+     - ota2 gain 32.9 to 33.9 dB, swing 0.56 V at slow
+     - 77.7 dB and stable to 0 at slow, 91.7 to 92.1 dB elsewhere
 
 The last is the planted fault tests/faults/ota2_cascode_bias_wide.patch,
-named against the peak_sndr row. The same sweep on hand-edited parameter
-files showed why: a quarter of the slew rate with half the unity-gain
-frequency of both OTAs costs about 1 dB, while ota2 at 20 dB of gain reads
-82.9 dB and half of ota2's swing makes the loop clip from 0.58 Vref.
+named against the peak_sndr row, checked at all four corners
+(``signoff sim signoff/modulator.toml model`` on a patched copy). The 5 um
+slip was planted first and the CI run on it refused the fault because the
+slow corner gave no figure. The same sweep on hand-edited parameter files
+showed why the model holds so well: a quarter of the slew rate with half the
+unity-gain frequency of both OTAs costs about 1 dB, while ota2 at 20 dB of
+gain reads 82.9 dB and half of ota2's swing makes the loop clip from
+0.58 Vref.
+
+5.5 The trim testbench's own stop
+---------------------------------
+
+trim_ctrl_tb and the reset test ended with $fatal when they counted a
+failure, so that a simulation with misses also exited non-zero. signoff
+reads such an end as a bench that could not run, and the CI run refused the
+planted threshold fault of trim_ctrl although the bench printed 24 failures.
+Both testbenches now print their figure and finish, and the rows judge the
+figure.

@@ -431,9 +431,10 @@ figures from ``trim_logic`` and ``trim_flow``.
        and model/parameters.py stops if the header sets KLU
      - held
    * - R16
-     - the model fault is a slip in ota2 (XMnc 5 um wide in place of 0.5 um),
-       which the block benches carry to 24.8 dB of ota2 gain and a peak SNDR
-       of 70.6 dB at typical (design failure notes, section 5.4)
+     - the model fault is a slip in ota2 (XMnc 4 um wide in place of 0.5 um),
+       which the block benches carry to 32.9 dB of ota2 gain, a swing of
+       0.56 V and a peak SNDR of 77.7 dB at the slow corner (design failure
+       notes, section 5.4)
      - caught by the peak_sndr row
    * - R17
      - max_stable_input steps outward in both signs and stops at the first

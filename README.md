@@ -43,7 +43,7 @@ Every row of the specification is listed below with its limit. Every bench simul
 | dynamic_range_stretch | at least 96 dB, model, stretch | 95.23 dB | 95.15 dB, slow | missed except at cold, a stretch row that gates nothing | model |
 | stable_input | at least 0.7 Vref, model | 0.84 | 0.82, slow | met | model |
 | gain_error, after trim over ±3 % | at most 0.3 %, model with extracted capacitances | 0.140 % | 0.154 %, fast | met | model_trim |
-| model_agreement, density at 0 and 0.5 Vref | at most 0.01 | 0 | MODEL-AGREEMENT-WORST | met | model_agreement, model and extracted first integrator |
+| model_agreement, density at 0 and 0.5 Vref | at most 0.01 | 0 | 0.0039, cold at 0.5 Vref | met | model_agreement, model and extracted first integrator |
 | trim_bench | 0 failures | 0 | 0 | met | trim_logic |
 | trim_reset | 0 unknown outputs | 0 | 0 | met | trim_logic |
 | trim_setup_slack, trim_hold_slack | at least 0 ns | 27.136 ns, 0.124 ns | slow and fast with 5 % derate | met | trim_flow |
@@ -63,7 +63,7 @@ The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ide
 
 The extracted code-16 input gain at typical is 0.9997 with chop low and 1.0027 with chop high (integrator1_trim on the unmerged netlist, the last of three recorded steps in the design failure notes, section 4.5). Architecture section 5 allows 0.1 % between the extracted Cref/Cin ratio at code 16 and 1. model_trim reads that ratio from the extraction as 1.0005 at typical, 0.9999 at slow and cold and 1.0012 at fast, so the fast corner misses by 0.02 %, and the item stays on the pending list with the untraced 0.3 % between the chop states.
 
-The model's noise is an estimate from .noise, since ngspice has no periodic noise analysis: 11.6 to 14.5 uV rms in band, input-referred, of which about 9.8 uV at typical is 1/f noise of ota1, five times its budget. That costs the stretch rows, and it stands on the pending list (stretch-noise). The planted faults are four: the bias start-up device opened (bias_startup), one Crefa unit drawn as a Cinp unit (LVS), the ota2 cascode bias diode drawn 5 um wide in place of 0.5 um (peak_sndr falls to 70.6 dB at typical, model), and the trim threshold on the wrong side of 8192 (trim_bench, 24 failures).
+The model's noise is an estimate from .noise, since ngspice has no periodic noise analysis: 11.6 to 14.5 uV rms in band, input-referred, of which about 9.8 uV at typical is 1/f noise of ota1, five times its budget. That costs the stretch rows, and it stands on the pending list (stretch-noise). The planted faults are four: the bias start-up device opened (bias_startup), one Crefa unit drawn as a Cinp unit (LVS), the ota2 cascode bias diode drawn 4 um wide in place of 0.5 um (peak_sndr falls to 77.7 dB at slow, model), and the trim threshold on the wrong side of 8192 (trim_bench, 24 failures).
 
 The project adds its own rows for the trim and chop paths and for the block budgets. They run at every corner on the extraction, except trim_range_mismatch, which runs 5 fixed-seed mismatch samples at typical.
 
