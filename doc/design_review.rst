@@ -441,3 +441,9 @@ figures from ``trim_logic`` and ``trim_flow``.
        failure, tested on a pattern that fails from 0.63 to 0.66 and passes
        above (tests/test_figures.py); 0.82 at the slow corner
      - met, model
+   * - R7, R10, R14
+     - ``.ci/run`` 44.0 minutes on 8 cores on a clean clone (``make test``
+       2636 s), with 14 modulator runs and the 8 transistor runs of
+       model_agreement, about 16.5 minutes of wall time each at typical
+     - the 60-minute budget met; the 30-minute aim missed and pending as
+       modulator-runtime

@@ -23,7 +23,7 @@ Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports a
 
 ## 2 Results
 
-Every row of the specification is listed below with its limit. Every bench simulates the extracted first integrator (`integrator1_leaf`, drawn by `layout/integrator1.py`, capacitance only, with the parallel fingers and capacitor units that Magic lists apart merged by `layout/merge_parallel.py`) and the schematics of the other blocks with their estimated wire loads. The straps that join the leaf's loop-break pairs belong to the level above and are left out of every extracted figure. The loop and trim figures come from `signoff sim signoff/modulator.toml BENCH` at each corner, and the modulator figures from the CI run of `make test` with the deck as committed (reltol 2.5e-4 to 1.8 us, then 5e-4). Every count equals that of a run at reltol 2.5e-4 throughout (`signoff sim signoff/modulator.toml modulator -j 6`, design failure notes, section 3.3). The model rows come from the real-number model (`model/modulator_model.sv`, run with Verilator) with its parameters from the block benches of `model/parameters.py` at the same corner, on the extracted first integrator, from `signoff sim signoff/modulator.toml model model_trim` at each corner; the logic rows from `trim_logic` and `trim_flow`, which run once. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
+Every row of the specification is listed below with its limit. Every bench simulates the extracted first integrator (`integrator1_leaf`, drawn by `layout/integrator1.py`, capacitance only, with the parallel fingers and capacitor units that Magic lists apart merged by `layout/merge_parallel.py`) and the schematics of the other blocks with their estimated wire loads. The straps that join the leaf's loop-break pairs belong to the level above and are left out of every extracted figure. The loop and trim figures come from `signoff sim signoff/modulator.toml BENCH` at each corner, and the modulator figures from the CI runs of `make test` with the deck as committed (reltol 2.5e-4 to 1.8 us, then 5e-4). Every count equals that of a run at reltol 2.5e-4 throughout (`signoff sim signoff/modulator.toml modulator -j 6`, design failure notes, section 3.3). The model rows come from the real-number model (`model/modulator_model.sv`, run with Verilator) with its parameters from the block benches of `model/parameters.py` at the same corner, on the extracted first integrator, from `signoff sim signoff/modulator.toml model model_trim` at each corner; the logic rows from `trim_logic` and `trim_flow`, which run once. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
 | Row | Limit | Typical | Worst, at | Status | Run |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The run times below are the CPU time of one ngspice thread. The budgets are 15 m
 | cold, 0 and 0.5 Vref | not run apart | 9.7 and 9.9 min |
 | slow and fast, 0 and 0.5 Vref | not run apart | 9.4 to 10.3 min |
 
-`.ci/run` on a clean clone of ee69c81, with the extracted first integrator in every bench, took 36.7 minutes of wall time on 8 cores with nothing else running, of which `make test` took 2198 s, and its 14 modulator runs took 12.7 to 15.4 minutes of wall time each with every core busy. That meets the 60-minute budget and misses the specification's aim of 30 minutes, which the schematic run on 7e5a7f8 met at 26.8 minutes (1607 s for `make test`, 9.8 to 10.7 minutes a modulator run).
+`.ci/run` on a clean clone of ec60cdb, with the extracted first integrator in every bench and the model, trim and agreement benches added, took 44.0 minutes of wall time on 8 cores with nothing else running, of which `make test` took 2636 s and the modulator configuration's rows 2398 s. The 8 transistor runs of model_agreement go two at a time beside the 14 modulator runs, about 16.5 minutes of wall time each at typical with every core taken. That meets the 60-minute budget and misses the specification's aim of 30 minutes, which the schematic run on 7e5a7f8 met at 26.8 minutes; the earlier clean-clone run on ee69c81, before the model, took 36.7 minutes.
 
 The loop synthesis of `model/ntf.py` gives the coefficients below (`python3 model/ntf.py`, model). The gain iteration ends at an out-of-band gain of 1.93, not the 1.4 of the specification. With a sign quantizer only fc moves the measured comparator gain K, and the realised out-of-band gain 1/|1 + K·H(-1)|, which ntf.py prints at every iteration, is 2.085 for the design held at 1.4 (K = 1.77) and 1.927 at the end, and it stays between 1.92 and 2.09 at every step of the iteration. The two requirements cannot both hold for this loop (design failure notes, section 1.1), and the row stays on the pending list as unmet with its figure.
 
