@@ -20,51 +20,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import density  # noqa: E402
 import model_bench  # noqa: E402
+import parameters as block_benches  # noqa: E402
 import simulate  # noqa: E402
 
 DECK = simulate.ROOT / "benches" / "modulator.sp"
 INPUTS = (0.0, 0.5)
 NOMINAL_CODE = 16
-INCLUDE = re.compile(r"^\.include\s+\.\./circuits/(\S+)\.spice\s*$", re.I)
-VIN = re.compile(r"^\.param\s+vin\s*=\s*\S+\s*$", re.I)
-
-
-def netlist_cells(netlist):
-    """Names of the subcircuits that signoff's netlist already holds."""
-    text = Path(netlist).read_text()
-    return {match.lower() for match in re.findall(r"^\.subckt\s+(\S+)", text, re.I | re.M)}
-
-
-def compose(deck_text, header, netlist, vin):
-    """The modulator deck with the corner's header and cells, at one input.
-
-    Includes of cells that the netlist holds are dropped; the parents that
-    join the leaves are included from the project.
-    """
-    cells = netlist_cells(netlist)
-    lines = deck_text.splitlines()
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    found_vin = False
-    for line in lines[1:]:
-        include = INCLUDE.match(line)
-        if include:
-            if include.group(1).lower() not in cells:
-                out.append(f".include {simulate.ROOT / 'circuits' / (include.group(1) + '.spice')}")
-            continue
-        if VIN.match(line):
-            out.append(f".param vin={vin}")
-            found_vin = True
-            continue
-        out.append(line)
-    if not found_vin:
-        raise RuntimeError(f"{DECK.name} sets no .param vin")
-    return "\n".join(out) + "\n"
 
 
 def start_transistor_run(folder, header, netlist, vin):
+    """The modulator deck at one input, with its own copies of the netlist's cells left out."""
     run = folder / f"transistors_vin{vin:g}"
     run.mkdir(exist_ok=True)
-    (run / "run.sp").write_text(compose(DECK.read_text(), header, netlist, vin))
+    cells = block_benches.subcircuit_names(Path(netlist).read_text())
+    (run / "run.sp").write_text(block_benches.compose(DECK, header, netlist, cells, {"vin": vin}))
     log = open(run / "run.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     return run, process, log
@@ -102,7 +71,7 @@ def main():
     # Both transistor runs go while the block benches and the model run
     runs = [start_transistor_run(folder, header, netlist, vin) for vin in INPUTS]
     parameters = model_bench.corner_parameters(folder)
-    loop = simulate.build("model_tb", [simulate.MODEL, simulate.ROOT / "model" / "model_tb.sv"], folder)
+    loop = simulate.build("model_tb", simulate.LOOP_BENCH, folder)
 
     differences = []
     for (run, process, log), vin in zip(runs, INPUTS):

@@ -52,9 +52,8 @@ def corner_parameters(folder):
 
 
 def build_benches(folder):
-    loop = simulate.build("model_tb", [simulate.MODEL, simulate.ROOT / "model" / "model_tb.sv"], folder)
-    trim = simulate.build("trim_loop_tb", [simulate.MODEL, simulate.TRIM_CTRL,
-                                           simulate.ROOT / "model" / "trim_loop_tb.sv"], folder)
+    loop = simulate.build("model_tb", simulate.LOOP_BENCH, folder)
+    trim = simulate.build("trim_loop_tb", simulate.TRIM_LOOP_BENCH, folder)
     return loop, trim
 
 

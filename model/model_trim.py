@@ -36,8 +36,7 @@ def main():
     seed = model_bench.base_seed()
     parameters = model_bench.corner_parameters(folder)
     values = simulate.read_parameters(parameters)
-    trim = simulate.build("trim_loop_tb", [simulate.MODEL, simulate.TRIM_CTRL,
-                                           simulate.ROOT / "model" / "trim_loop_tb.sv"], folder)
+    trim = simulate.build("trim_loop_tb", simulate.TRIM_LOOP_BENCH, folder)
 
     drawn = simulate.part_gain(values, NOMINAL_CODE)
     lines = ["# untrimmed_pct code gain_error_pct, written by model/model_trim.py"]

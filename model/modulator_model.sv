@@ -21,7 +21,7 @@ module modulator_model #(parameter int SEED_OFFSET = 0) (
   real ota1_gain_db, ota1_unity_mhz, ota1_slew_v_per_us, ota1_swing_v;
   real ota2_gain_db, ota2_unity_mhz, ota2_slew_v_per_us, ota2_swing_v;
   real comparator_offset_mv;
-  real cin_pf, cref0_pf, trim_branch_ff, cint1_pf, csum1_pf;
+  real cin_pf, cref0_pf, cint1_pf, csum1_pf;
   real trim_group_ff [5];
   real cs2_pf, cref2_pf, cint2_pf, csum2_pf;
   real noise_white_uv, noise_flicker_nv, noise_in_band_uv;
@@ -57,7 +57,6 @@ module modulator_model #(parameter int SEED_OFFSET = 0) (
           else if (name == "comparator_offset_mv") comparator_offset_mv  = value;
           else if (name == "cin_pf")               cin_pf                = value;
           else if (name == "cref0_pf")             cref0_pf              = value;
-          else if (name == "trim_branch_ff")       trim_branch_ff        = value;
           else if (name == "trim_group0_ff")       trim_group_ff[0]      = value;
           else if (name == "trim_group1_ff")       trim_group_ff[1]      = value;
           else if (name == "trim_group2_ff")       trim_group_ff[2]      = value;
@@ -79,7 +78,7 @@ module modulator_model #(parameter int SEED_OFFSET = 0) (
       end
     end
     $fclose(file);
-    if (found != 29) $fatal(1, "model parameters: %0d of the 29 names found in %s", found, path);
+    if (found != 28) $fatal(1, "model parameters: %0d of the 28 names found in %s", found, path);
   endtask
 
   // ---------------------------------------------------------------- seeded noise

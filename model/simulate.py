@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "modulator_model.sv"
 TRIM_CTRL = ROOT / "logic" / "trim_ctrl.sv"
+LOOP_BENCH = [MODEL, ROOT / "model" / "model_tb.sv"]
+TRIM_LOOP_BENCH = [MODEL, TRIM_CTRL, ROOT / "model" / "trim_loop_tb.sv"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
