@@ -1,9 +1,7 @@
-#!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# density.py  density of ones from a modulator run
+# density.py  density of ones and state rms of a modulator run
 # ------------------------------------------------------------------------------
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -44,8 +42,8 @@ def read_window(path):
     return window
 
 
-def read_waveforms(path):
-    """Columns time, bit_clk, bitstream as written by ngspice wrdata with wr_singlescale."""
+def read_waveforms(path, columns=3):
+    """Columns time, bit_clk, bitstream and any more, as written by ngspice wrdata with wr_singlescale."""
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"no waveform file {path}")
@@ -60,8 +58,8 @@ def read_waveforms(path):
             if number == 1:
                 continue
             raise RuntimeError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != 3:
-            raise RuntimeError(f"{path}:{number}: expected 3 columns, found {len(values)}")
+        if len(values) != columns:
+            raise RuntimeError(f"{path}:{number}: expected {columns} columns, found {len(values)}")
         rows.append(values)
     if len(rows) < 2:
         raise RuntimeError(f"{path} holds no waveform")
@@ -70,7 +68,7 @@ def read_waveforms(path):
         raise RuntimeError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
         raise RuntimeError(f"{path}: time does not increase")
-    return data[:, 0], data[:, 1], data[:, 2]
+    return tuple(data[:, column] for column in range(columns))
 
 
 def rising_edges(time, signal, threshold, after):
@@ -88,12 +86,58 @@ def sampled_bits(time, bit_clk, bitstream, dvdd, clock_start):
     return (levels > dvdd / 2).astype(int)
 
 
+def sampled_difference(time, bit_clk, plus, minus, dvdd, clock_start):
+    """A differential state a quarter period before each bit's edge, one value a bit.
+
+    The rising edge of bit_clk comes with the start of phase 2, when both
+    integrators begin to move, so the state is read late in phase 1 where
+    it holds the last phase 2's result.
+    """
+    edges = rising_edges(time, bit_clk, dvdd / 2, clock_start)
+    if len(edges) < 2:
+        raise RuntimeError("fewer than two bit_clk edges")
+    moments = edges - np.median(np.diff(edges)) / 4
+    return np.interp(moments, time, plus) - np.interp(moments, time, minus)
+
+
 def density_error(bits, vin, first, count):
     if len(bits) < first + count:
         raise RuntimeError(f"only {len(bits)} bits, {first + count} needed")
     window = bits[first:first + count]
     density = window.mean()
     return density, abs(density - (1 + vin) / 2)
+
+
+def window_rms(values, first, count):
+    if len(values) < first + count:
+        raise RuntimeError(f"only {len(values)} samples, {first + count} needed")
+    window = np.asarray(values[first:first + count], dtype=float)
+    return float(np.sqrt(np.mean(window ** 2)))
+
+
+# ---------------------------------------------------------------- modulator run folder
+# waveforms.txt holds time, bit_clk, bitstream, x1p, x1n, x2p and x2n.
+RUN_COLUMNS = 7
+
+
+def run_figures(folder, vin, dvdd):
+    """Counted density and state rms of a modulator deck's run folder, and its window."""
+    folder = Path(folder)
+    window = read_window(folder / "window.txt")
+    time, bit_clk, bitstream, x1p, x1n, x2p, x2n = read_waveforms(folder / "waveforms.txt", RUN_COLUMNS)
+    start, first, count = window["clock_start"], window["first_bit"], window["bit_count"]
+    bits = sampled_bits(time, bit_clk, bitstream, dvdd, start)
+    density, error = density_error(bits, vin, first, count)
+    x1 = sampled_difference(time, bit_clk, x1p, x1n, dvdd, start)
+    x2 = sampled_difference(time, bit_clk, x2p, x2n, dvdd, start)
+    figures = {
+        "ones_counted": int(round(density * count)),
+        "density_of_ones": density,
+        "density_error": error,
+        "x1_rms_v": window_rms(x1, first, count),
+        "x2_rms_v": window_rms(x2, first, count),
+    }
+    return figures, window
 
 
 def environment_number(name):
@@ -104,24 +148,3 @@ def environment_number(name):
         return float(value)
     except ValueError:
         raise RuntimeError(f"{name} is not a number: {value!r}") from None
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vin = environment_number("SIGNOFF_VIN")
-    dvdd = environment_number("SIGNOFF_DVDD")
-    window = read_window(folder / "window.txt")
-    time, bit_clk, bitstream = read_waveforms(folder / "bits.txt")
-    bits = sampled_bits(time, bit_clk, bitstream, dvdd, window["clock_start"])
-    density, error = density_error(bits, vin, window["first_bit"], window["bit_count"])
-    print(f"ones_counted = {int(round(density * window['bit_count']))}")
-    print(f"density_of_ones = {density:.6f}")
-    print(f"density_error = {error:.6f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except RuntimeError as error:
-        print(f"density.py: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -11,7 +11,7 @@ whole modulator on transistors at a DC input
 .param vin=0
 .param period=81.3802083n
 
-* counting window, read back by density.py from window.txt
+* counting window, read back by benches/density.py from window.txt
 .param clock_start=2u
 .param first_bit=32
 .param bit_count=256
@@ -83,7 +83,7 @@ cbclk bit_clk   0 20f
 .option klu reltol={ramp_reltol}
 
 .tran 5n {window_stop + period}
-.save v(bitstream) v(bit_clk) i(vavdd) v(xdut.x1p) v(xdut.x1n)
+.save v(bitstream) v(bit_clk) i(vavdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 .control
 set wr_singlescale
@@ -102,6 +102,6 @@ echo "x1_mean_mv = $&x1_mean_mv"
 echo "clock_start $&clock_start" > window.txt
 echo "first_bit $&first_bit" >> window.txt
 echo "bit_count $&bit_count" >> window.txt
-wrdata bits.txt v(bit_clk) v(bitstream)
+wrdata waveforms.txt v(bit_clk) v(bitstream) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .endc
 .end

@@ -24,8 +24,8 @@ module model_tb;
   initial begin
     string  mode, bits_path;
     real    level, vref, period, phase;
-    integer lead, cycles, tone_bin, chop_arg, trim_arg, file, ones, clipped_cycles;
-    real    peak1, peak2;
+    integer lead, cycles, tone_bin, chop_arg, trim_arg, file, ones, clipped_cycles, count_from;
+    real    peak1, peak2, square1, square2;
 
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode=tone|dc");
     if (!$value$plusargs("level=%f", level)) $fatal(1, "model_tb: no +level=");
@@ -35,7 +35,9 @@ module model_tb;
     if (!$value$plusargs("tone_bin=%d", tone_bin)) tone_bin = 5;
     if (!$value$plusargs("trim=%d", trim_arg)) trim_arg = 16;
     if (!$value$plusargs("chop=%d", chop_arg)) chop_arg = 0;
+    if (!$value$plusargs("count_from=%d", count_from)) count_from = 0;
     if (mode != "tone" && mode != "dc") $fatal(1, "model_tb: unknown mode %s", mode);
+    if (count_from < 0 || count_from >= cycles) $fatal(1, "model_tb: count_from %0d outside the record", count_from);
     trim = trim_arg[4:0];
     chop = chop_arg[0];
 
@@ -49,6 +51,8 @@ module model_tb;
     clipped_cycles = 0;
     peak1 = 0.0;
     peak2 = 0.0;
+    square1 = 0.0;
+    square2 = 0.0;
     reset = 1'b0;
     for (integer n = -lead; n < cycles; n++) begin
       if (mode == "tone") begin
@@ -66,12 +70,18 @@ module model_tb;
         if ((x1 < 0 ? -x1 : x1) > peak1) peak1 = (x1 < 0 ? -x1 : x1);
         if ((x2 < 0 ? -x2 : x2) > peak2) peak2 = (x2 < 0 ? -x2 : x2);
       end
+      if (n >= count_from) begin
+        square1 = square1 + x1 * x1;
+        square2 = square2 + x2 * x2;
+      end
     end
     $fclose(file);
     $display("ones = %0d", ones);
     $display("clipped_cycles = %0d", clipped_cycles);
     $display("x1_peak_v = %.6f", peak1);
     $display("x2_peak_v = %.6f", peak2);
+    $display("x1_rms_v = %.6f", $sqrt(square1 / (cycles - count_from)));
+    $display("x2_rms_v = %.6f", $sqrt(square2 / (cycles - count_from)));
     $finish;
   end
 

@@ -483,7 +483,7 @@ def noise_estimate(bench, first):
 #   settle_window_ns      window_p2_ns of the clockgen timing testbench
 #   comparator_offset_mv  v(inp) - v(inn) at which the decision turns high,
 #                         the mean of the thresholds after a large positive and
-#                         a large negative decision, 11 halvings of +-128 mV each
+#                         a large negative decision, 8 halvings of +-16 mV each
 #   capacitances          read from the netlist by capacitors.py
 #   noise_*               an estimate, made as noise_figures() describes
 FILE_ORDER = ["period_ns", "settle_window_ns", "vref_v",

@@ -114,22 +114,63 @@ def test_window_is_read_as_the_deck_wrote_it():
     assert window == {"clock_start": 3e-6, "first_bit": 32, "bit_count": 256}
 
 
-def test_window_follows_a_later_clock_start(tmp_path, monkeypatch, capsys):
+def held_state(time, clock_start, values, common=1.5, moving=1.0):
+    """Plus and minus sides of a differential state that moves with the bits, 30 ns before each edge.
+
+    From each rising edge to the falling one the state reads moving, as an
+    integrator does while it integrates, so a read at the edge itself is wrong.
+    """
+    plus, minus = [], []
+    for moment in time:
+        # half a nanosecond off the waveform's own points, so no point sits on a boundary
+        index = int(np.floor((moment + 30.5e-9 - clock_start - PERIOD / 2) / PERIOD))
+        level = values[index] if 0 <= index < len(values) else 0.0
+        since_edge = (moment - clock_start - PERIOD / 2) % PERIOD
+        if 0.25e-9 < since_edge < PERIOD / 2 + 0.25e-9:
+            level = moving
+        plus.append(common + level / 2)
+        minus.append(common - level / 2)
+    return np.array(plus), np.array(minus)
+
+
+def test_run_folder_follows_a_later_clock_start(tmp_path):
     # The clock starts at 3 us here. Counting from 2 us would take twelve
     # extra edges of the start-up bits and read 0.5 in place of 0.75.
     bits = np.zeros(320, dtype=int)
     bits[32:32 + 192] = 1
     bits[:32] = 1
     bits[12:32] = 0
-    write(tmp_path / "bits.txt", waveform(bits, clock_start=3e-6))
+    # x1 alternates +-0.3 V in the window and x2 holds 0.2 V with a sign that
+    # follows the bits; both are 1 V outside it, which a wrong window would count
+    x1 = np.where(np.arange(320) % 2, 0.3, -0.3)
+    x2 = np.where(bits, 0.2, -0.2)
+    x1[:32], x2[:32] = 1.0, 1.0
+    time, clock, data = waveform(bits, clock_start=3e-6)
+    x1p, x1n = held_state(time, 3e-6, x1)
+    x2p, x2n = held_state(time, 3e-6, x2, common=1.4)
+    rows = np.column_stack([time, clock, data, x1p, x1n, x2p, x2n])
+    (tmp_path / "waveforms.txt").write_text("".join(" ".join(f"{value:.12e}" for value in row) + "\n"
+                                                    for row in rows))
     (tmp_path / "window.txt").write_text((CASES / "window_late_clock.txt").read_text())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
-    monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
-    density.main()
-    printed = capsys.readouterr().out
-    assert "ones_counted = 192" in printed
-    assert "density_error = 0.000000" in printed
+    figures, window = density.run_figures(tmp_path, 0.5, DVDD)
+    assert window["clock_start"] == 3e-6
+    assert figures["ones_counted"] == 192
+    assert figures["density_error"] == pytest.approx(0.0)
+    assert figures["x1_rms_v"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["x2_rms_v"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_run_folder_with_three_columns_fails(tmp_path):
+    write(tmp_path / "waveforms.txt", waveform(np.ones(300, dtype=int)))
+    (tmp_path / "window.txt").write_text((CASES / "window_late_clock.txt").read_text())
+    with pytest.raises(RuntimeError, match="expected 7 columns"):
+        density.run_figures(tmp_path, 0.5, DVDD)
+
+
+def test_window_rms_needs_the_whole_window():
+    assert density.window_rms([3.0, -4.0, 4.0, -3.0], 1, 2) == pytest.approx(4.0)
+    with pytest.raises(RuntimeError, match="only 4 samples"):
+        density.window_rms([3.0, -4.0, 4.0, -3.0], 2, 3)
 
 
 @pytest.mark.parametrize("case, message", [

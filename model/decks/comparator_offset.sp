@@ -69,22 +69,22 @@ cdb db 0 100f
 * it converge and loads no node measurably.
 .option rshunt=1e12
 
-.tran 0.2n {sample}
+.tran 1n {sample}
 
 * ------------------------------------------------------------------------------
 * bisection
 * ------------------------------------------------------------------------------
 
 * The threshold is searched after a large positive and after a large negative
-* decision, by 11 halvings of +-128 mV (0.125 mV).
+* decision, by 8 halvings of +-16 mV (0.125 mV).
 .control
 set num_threads=1
 
 * Vectors of the search live in the constant plot, because every run makes
 * a new plot and destroy all clears the old ones.
 setplot const
-let range = 0.128
-let halvings = 11
+let range = 0.016
+let halvings = 8
 
 foreach previous 1 -1
   let low = -range
