@@ -34,7 +34,7 @@ layout:
 
 # Magic's extraction of the drawn leaf, and the netlist the benches simulate
 extract: layout
-	$(SIGNOFF) extract signoff/integrator1.toml integrator1_leaf
+	$(SIGNOFF) extract signoff/integrator1.toml integrator1_leaf -D merged=
 	$(PYTHON) layout/merge_parallel.py build/extracted/integrator1_leaf.spice build/extracted/integrator1_leaf_merged.spice
 
 # the committed picture of the drawn leaf
