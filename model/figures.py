@@ -10,8 +10,8 @@ DENSITY_TOLERANCE = 0.01
 
 
 def amplitude_sweep():
-    """Input levels in dBFS: 10 dB steps from -80 to -20, then 1 dB steps up to -1."""
-    return [float(level) for level in range(-80, -20, 10)] + [float(level) for level in range(-20, 0)]
+    """Input levels in dBFS: -80, -60 and -40 for the dynamic range, then 1 dB steps from -6 to -1."""
+    return [float(level) for level in range(-80, -39, 20)] + [float(level) for level in range(-6, 0)]
 
 
 def peak_sndr(levels, sndrs):

@@ -21,9 +21,9 @@ import figures  # noqa: E402
 import simulate  # noqa: E402
 import spectrum  # noqa: E402
 
-OSR = 256
 LEAD_CYCLES = 4096
-RECORD_CYCLES = spectrum.SAMPLES
+RECORD_CYCLES = 65536
+TONE_CYCLES = spectrum.RECORD_CYCLES
 TRIM_PARTS_SEED = 7
 
 
@@ -69,12 +69,14 @@ def trim_search(binary, parameters, folder, cin_scale=1.0, seed=TRIM_PARTS_SEED)
 
 # ---------------------------------------------------------------- amplitude sweep
 def tone_record(binary, parameters, folder, level_dbfs, code, seed):
+    """The decimated record of a tone on the record's tone bin, its filter history from the lead-in."""
     bits_path = folder / "tone_bits.txt"
     simulate.run(binary, {"params": parameters, "seed": seed, "mode": "tone",
-                          "level": f"{10 ** (level_dbfs / 20):.9f}", "cycles": RECORD_CYCLES,
-                          "lead": LEAD_CYCLES, "trim": code, "bits": bits_path}, folder)
-    bits = np.array(simulate.read_bits(bits_path, RECORD_CYCLES), dtype=float)
-    return 2 * bits - 1
+                          "level": f"{10 ** (level_dbfs / 20):.9f}", "cycles": TONE_CYCLES,
+                          "tone_bin": spectrum.TONE_BIN, "lead": LEAD_CYCLES,
+                          "history": spectrum.HISTORY_CYCLES, "trim": code, "bits": bits_path}, folder)
+    bits = simulate.read_bits(bits_path, spectrum.HISTORY_CYCLES + TONE_CYCLES)
+    return spectrum.decimate(2 * bits - 1)
 
 
 def sweep(binary, parameters, folder, code, seed):
@@ -82,7 +84,7 @@ def sweep(binary, parameters, folder, code, seed):
     sndrs, records = [], []
     for index, level in enumerate(levels):
         record = tone_record(binary, parameters, folder, level, code, seed + index)
-        sndrs.append(spectrum.sndr_db(record, OSR)[0])
+        sndrs.append(spectrum.sndr_db(record)[0])
         records.append(record)
     return levels, sndrs, records
 
@@ -113,9 +115,9 @@ def write_sweep(folder, levels, sndrs, record):
     lines += [f"{level:.1f} {sndr:.3f}" for level, sndr in zip(levels, sndrs)]
     (folder / "sndr_sweep.txt").write_text("\n".join(lines) + "\n")
     power = spectrum.power_spectrum(record)
-    frequency = np.arange(power.size) * (12.288e6 / record.size)
+    frequency = np.arange(power.size) * spectrum.BIN_HZ
     floor = np.finfo(float).tiny
-    lines = ["# frequency_hz power_dbfs, Hann window, written by model/model_bench.py"]
+    lines = ["# frequency_hz power_dbfs, Hann window, sinc^3 droop divided out, written by model/model_bench.py"]
     lines += [f"{f:.3f} {10 * np.log10(max(p, floor) / 0.5):.3f}" for f, p in zip(frequency, power)]
     (folder / "peak_spectrum.txt").write_text("\n".join(lines) + "\n")
 

@@ -20,11 +20,12 @@ module model_tb;
 
   // ---------------------------------------------------------------- stimulus
   // A tone sits on bin tone_bin of the recorded cycles and runs through the
-  // lead-in too, so the record starts on a settled loop.
+  // lead-in too, so the record starts on a settled loop. The last history
+  // cycles of the lead-in are written ahead of the record for the decimator.
   initial begin
     string  mode, bits_path;
     real    level, vref, period, phase;
-    integer lead, cycles, tone_bin, chop_arg, trim_arg, file, ones, clipped_cycles;
+    integer lead, history, cycles, tone_bin, chop_arg, trim_arg, file, ones, clipped_cycles;
     real    peak1, peak2;
 
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode=tone|dc");
@@ -32,10 +33,12 @@ module model_tb;
     if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "model_tb: no +cycles=");
     if (!$value$plusargs("bits=%s", bits_path)) $fatal(1, "model_tb: no +bits=FILE");
     if (!$value$plusargs("lead=%d", lead)) lead = 0;
+    if (!$value$plusargs("history=%d", history)) history = 0;
     if (!$value$plusargs("tone_bin=%d", tone_bin)) tone_bin = 5;
     if (!$value$plusargs("trim=%d", trim_arg)) trim_arg = 16;
     if (!$value$plusargs("chop=%d", chop_arg)) chop_arg = 0;
     if (mode != "tone" && mode != "dc") $fatal(1, "model_tb: unknown mode %s", mode);
+    if (history < 0 || history > lead) $fatal(1, "model_tb: history %0d outside the lead of %0d", history, lead);
     trim = trim_arg[4:0];
     chop = chop_arg[0];
 
@@ -59,8 +62,8 @@ module model_tb;
       end
       #(period / 2.0) clk = 1'b1;
       #(period / 2.0) clk = 1'b0;
+      if (n >= -history) $fwrite(file, "%0d\n", bitstream);
       if (n >= 0) begin
-        $fwrite(file, "%0d\n", bitstream);
         ones = ones + bitstream;
         if (clipped) clipped_cycles = clipped_cycles + 1;
         if ((x1 < 0 ? -x1 : x1) > peak1) peak1 = (x1 < 0 ? -x1 : x1);

@@ -21,7 +21,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spectrum  # noqa: E402
 
 # ---------------------------------------------------------------- design constants
-OSR = 256
 START_FC = 0.078                 # C1 = 0.707, out-of-band gain 3 dB
 ASSUMED_GAIN = 1.0
 GAIN_TOLERANCE = 0.01
@@ -181,11 +180,11 @@ def capacitors(fc):
 
 
 def quantization_noise_dbfs(fc, amplitude=10 ** (-3 / 20)):
-    """In-band noise of the nonlinear loop for a coherent -3 dBFS tone on bin 5."""
+    """In-band noise of the nonlinear loop for a coherent -3 dBFS tone on the record's tone bin."""
     a2, b = integrator_gains(fc)
-    tone = spectrum.coherent_tone(amplitude)
-    bits, _ = run_loop(np.concatenate([tone[-SETTLE:], tone]), a2, b)
-    sndr, noise = spectrum.sndr_db(bits[SETTLE:], OSR)
+    tone = spectrum.coherent_tone(amplitude, history=SETTLE + spectrum.HISTORY_CYCLES)
+    bits, _ = run_loop(tone, a2, b)
+    sndr, noise = spectrum.bitstream_sndr_db(bits[SETTLE:])
     return noise, sndr
 
 

@@ -28,8 +28,7 @@ PERIOD_NS = 81.3802083
 VREF_V = 1.0
 OSR = 256
 SAMPLE_RATE_HZ = 1e9 / PERIOD_NS
-BAND_HZ = SAMPLE_RATE_HZ / (2 * OSR)
-RECORD_POINTS = 65536
+BAND_HZ = (20.0, SAMPLE_RATE_HZ / (2 * OSR))
 TRIM_NOMINAL = 16
 BOLTZMANN = 1.380649e-23
 
@@ -432,8 +431,9 @@ def noise_figures(cin, cref, cint, input_variance, reference_variance, frequency
                         (v_in^2 Cin^2 + v_ref^2 Cref^2) / (2 Cin^2), and of
                         the white part of S times (Cint / 2 Cin)^2
       noise_flicker_nv  sqrt(K / 1 kHz) Cint / (2 Cin)
-      noise_in_band_uv  the white power over OSR and the 1/f power from one
-                        bin of the model's 65536-point record to 24 kHz
+      noise_in_band_uv  the white power times the share of 0 to fs/2 that
+                        the band from 20 Hz to 24 kHz takes, and the 1/f
+                        power K ln(24 kHz / 20 Hz) over the same band
     """
     phase1 = (input_variance * cin ** 2 + reference_variance * cref ** 2) / (2 * cin ** 2)
     white, flicker = split_flicker(frequency, density)
@@ -441,8 +441,8 @@ def noise_figures(cin, cref, cint, input_variance, reference_variance, frequency
     phase2 = white_variance(frequency, density, white, flicker) * to_input
     flicker_input = flicker * to_input
 
-    lowest = SAMPLE_RATE_HZ / RECORD_POINTS
-    in_band = (phase1 + phase2) / OSR + flicker_input * math.log(BAND_HZ / lowest)
+    low, high = BAND_HZ
+    in_band = (phase1 + phase2) * (high - low) / (SAMPLE_RATE_HZ / 2) + flicker_input * math.log(high / low)
     return {
         "noise_white_uv": math.sqrt(phase1 + phase2) * 1e6,
         "noise_flicker_nv": math.sqrt(flicker_input / 1e3) * 1e9,

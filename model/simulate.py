@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "modulator_model.sv"
 TRIM_CTRL = ROOT / "logic" / "trim_ctrl.sv"
@@ -51,14 +53,15 @@ def run(binary, plusargs, folder):
 
 
 def read_bits(path, count):
-    """The 0 and 1 lines that model_tb writes, exactly count of them."""
+    """The 0 and 1 lines that model_tb writes, exactly count of them, as an array."""
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"no bit record {path}")
-    text = path.read_text().split()
-    if len(text) != count or any(word not in ("0", "1") for word in text):
-        raise RuntimeError(f"{path}: expected {count} bits of 0 or 1, found {len(text)} words")
-    return [int(word) for word in text]
+    data = np.fromfile(path, dtype=np.uint8)
+    digits, ends = data[0::2], data[1::2]
+    if data.size != 2 * count or np.any(ends != ord("\n")) or np.any((digits != ord("0")) & (digits != ord("1"))):
+        raise RuntimeError(f"{path}: expected {count} lines of 0 or 1, found {data.size} bytes that are not")
+    return (digits - ord("0")).astype(np.int64)
 
 
 def read_parameters(path):

@@ -7,10 +7,7 @@ import figures
 
 
 def test_sweep_levels():
-    levels = figures.amplitude_sweep()
-    assert levels[0] == -80 and levels[-1] == -1
-    assert levels[5] == -30 and levels[6] == -20 and levels[7] == -19
-    assert len(levels) == 26
+    assert figures.amplitude_sweep() == [-80.0, -60.0, -40.0, -6.0, -5.0, -4.0, -3.0, -2.0, -1.0]
 
 
 @pytest.mark.parametrize("order", [1, -1])

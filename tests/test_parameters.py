@@ -270,7 +270,8 @@ def test_input_referred_noise():
     assert figures["noise_phase2_uv"] == pytest.approx(60.0, rel=5e-3)
     assert figures["noise_white_uv"] == pytest.approx(math.hypot(phase1 * 1e6, 60.0), rel=5e-3)
     assert figures["noise_flicker_nv"] == pytest.approx(100.0, rel=1e-3)
-    in_band = (phase1 ** 2 + 60e-6 ** 2) / 256 + (100e-9) ** 2 * 1e3 * math.log(24e3 / 187.5)
+    # White over 20 Hz to 24 kHz of the 6.144 MHz Nyquist band, 1/f K ln(24 kHz / 20 Hz)
+    in_band = (phase1 ** 2 + 60e-6 ** 2) * (24e3 - 20) / 6.144e6 + (100e-9) ** 2 * 1e3 * math.log(1200)
     assert figures["noise_in_band_uv"] == pytest.approx(math.sqrt(in_band) * 1e6, rel=5e-3)
 
 
