@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 DOC = Path(__file__).resolve().parent
-BAND_EDGE_HZ = 24e3
+BAND_HZ = (20.0, 24e3)
 FIGURE_SIZE_IN = (6.4, 4.0)
 DPI = 100
 SCRIPT = "doc/datasheet_plots.py"
@@ -54,8 +54,9 @@ def read_run(folder):
     folder = Path(folder)
     sweep = read_pairs(folder / "sndr_sweep.txt")
     spectrum = read_pairs(folder / "peak_spectrum.txt", minimum_lines=16)
-    if spectrum[0][0] < 0 or spectrum[-1][0] <= BAND_EDGE_HZ:
-        raise PlotError(f"{folder / 'peak_spectrum.txt'}: frequencies must run from 0 to beyond {BAND_EDGE_HZ:g} Hz")
+    if spectrum[0][0] < 0 or spectrum[1][0] >= BAND_HZ[0] or spectrum[-1][0] <= BAND_HZ[1]:
+        raise PlotError(f"{folder / 'peak_spectrum.txt'}: frequencies must run from 0 through "
+                        f"{BAND_HZ[0]:g} Hz to beyond {BAND_HZ[1]:g} Hz")
     return sweep, spectrum
 
 
@@ -89,10 +90,11 @@ def draw_spectrum(spectrum, folder, out):
 
     figure, axes = plt.subplots(figsize=FIGURE_SIZE_IN, dpi=DPI)
     axes.semilogx(frequencies, powers, linewidth=0.5)
-    axes.axvline(BAND_EDGE_HZ, color="C3", linestyle="--", linewidth=1)
-    axes.text(BAND_EDGE_HZ * 1.1, -15, "band edge 24 kHz", color="C3")
+    for edge, label, align in ((BAND_HZ[0], "20 Hz", "left"), (BAND_HZ[1], "24 kHz", "right")):
+        axes.axvline(edge, color="C3", linestyle="--", linewidth=1)
+        axes.text(edge * (1.1 if align == "left" else 0.9), -15, label, color="C3", ha=align)
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Power (dBFS, Hann window)")
+    axes.set_ylabel("Power (dBFS, Hann window, droop removed)")
     axes.set_xlim(frequencies[0], frequencies[-1])
     axes.set_ylim(max(min(powers), -180) - 5, 5)
     axes.grid(True, which="both", linewidth=0.3)

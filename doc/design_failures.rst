@@ -534,3 +534,30 @@ reads such an end as a bench that could not run, and the CI run refused the
 planted threshold fault of trim_ctrl although the bench printed 24 failures.
 Both testbenches now print their figure and finish, and the rows judge the
 figure.
+
+5.6 Noise below 1.5 kHz left out of the SNDR
+--------------------------------------------
+
+The first measurement took the SNDR from 65536 undecimated bitstream samples
+with 187.5 Hz bins and a tone on bin 5 (937.5 Hz). It dropped bins 0 to 2 as
+DC and bins 3 to 7 as the tone, so noise was summed only from about 1.5 kHz
+to 24 kHz. That loses 7 of the 128 band bins of white noise and about 40 %
+of the in-band 1/f noise, which is the larger part of this design's noise.
+The test of the measurement took its expected value on the same bins, so it
+could not see the loss, and the .noise estimate integrated its 1/f part from
+187.5 Hz. The record is now the bitstream decimated by 64 with a sinc^3
+filter to 65536 samples at 192 kHz (2.93 Hz bins), with the filter's droop
+divided out and its history taken from the lead-in. The tone sits on bin 341
+(999.0 Hz), and the band runs from bin 7 (20.5 Hz) to bin 8192 (24 kHz). The
+estimate is integrated over 20 Hz to 24 kHz. The tests take their expected
+values from the signal's own frequencies and amplitudes. On the deterministic
+1/f signal of the tests, the old band reads 4.1 dB low.
+
+The 1/f test first used one record of sines with random phases. Under a
+Hann window the sines of neighbouring bins beat, and one such record read
+between -0.40 and +0.53 dB of its true power over 40 phase sets (standard
+deviation 0.22 dB), so a 0.2 dB test passed only for some phase sets. The
+test now averages the noise power of four copies of the record, each shifted
+by a quarter record. The squared Hann windows of the four shifts sum to a
+constant, so the mean reads -0.015 dB for every phase set, the loss at the
+20 Hz edge.
