@@ -9,7 +9,7 @@ KLAYOUT  ?= klayout
 PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all modulator model coefficients layout extract layout-png unit signoff test pending bench crossings comparator-offset datasheet clean
+.PHONY: all modulator model coefficients layout extract layout-png unit signoff test pending bench crossings comparator-offset ota1-offset offset-sigmas datasheet clean
 
 all: modulator
 
@@ -76,6 +76,16 @@ comparator-offset:
 	$(SIGNOFF) sim records/crossings.toml comparator_offset --corner typical --samples 30 -j 2 --out build/runs/records_offset || status=1; \
 	$(SIGNOFF) sim records/crossings.toml comparator_offset --corner cold --samples 30 -j 2 --out build/runs/records_offset_cold || status=1; \
 	exit $$status
+
+ota1-offset: extract
+	@status=0; \
+	$(SIGNOFF) sim records/crossings.toml ota1_offset --corner typical --samples 30 -j 2 --out build/runs/records_ota1_offset || status=1; \
+	$(SIGNOFF) sim records/crossings.toml ota1_offset --corner cold --samples 30 -j 2 --out build/runs/records_ota1_offset_cold || status=1; \
+	exit $$status
+
+# the model's offset sigmas, from the run folders of the two targets above
+offset-sigmas:
+	$(PYTHON) records/offset_sigmas.py
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@ SMALL_SIGNAL_DBFS = (-80.0, -40.0)
 STABLE_STEP = 0.01
 STABLE_LIMIT = 0.9
 DENSITY_TOLERANCE = 0.01
+OVERLOAD_WINDOW = 256
 
 
 def amplitude_sweep():
@@ -68,6 +69,43 @@ def max_stable_input(positive, negative):
 def stable_steps(step=STABLE_STEP, limit=STABLE_LIMIT):
     count = int(round(limit / step))
     return [round(step * k, 6) for k in range(1, count + 1)]
+
+
+def worst_offset_combination(walks):
+    """Lowest max_stable_input over offset combinations, and the combination it came from.
+
+    walks maps a combination name to its (positive, negative) walks. Ties go
+    to the first name in order.
+    """
+    if not walks:
+        raise ValueError("no offset combination was walked")
+    results = {name: max_stable_input(*pair) for name, pair in walks.items()}
+    worst = min(results, key=results.get)
+    return results[worst], worst
+
+
+def overload_recovery(bits, density, window=OVERLOAD_WINDOW, tolerance=DENSITY_TOLERANCE):
+    """Cycles from the input's return until the density tracks again.
+
+    bits starts on the first cycle back at the return input, and density is
+    that input's ideal density of ones. The figure is the first cycle k from
+    which every window-bit window that starts at k or later in the record
+    tracks density within tolerance.
+    A record whose last window misses gives the number of windows, so a loop
+    that never recovers can never read as recovered.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.dtype.kind not in "iub" or not np.isin(bits, (0, 1)).all():
+        raise ValueError("the bit record holds something other than 0 and 1")
+    if not 0.0 <= density <= 1.0:
+        raise ValueError(f"density {density} is outside 0 to 1")
+    if window <= 0 or bits.size < window:
+        raise ValueError(f"{bits.size} bits hold no window of {window}")
+
+    counts = np.convolve(bits.astype(int), np.ones(window, dtype=int), mode="valid")
+    # a count exactly at the tolerance tracks
+    misses = np.flatnonzero(np.abs(counts - density * window) > tolerance * window + 1e-9)
+    return int(misses[-1]) + 1 if misses.size else 0
 
 
 def _paired(levels, sndrs):

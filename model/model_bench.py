@@ -6,7 +6,8 @@
 
 The block benches of parameters.py set the model's parameters at this corner,
 trim_ctrl finds the trim code on the model at +0.5 Vref, and the model is then
-swept in level with a coherent tone and stepped in DC input.
+swept in level with a coherent tone and stepped in DC input, with and without
+the comparator and ota1 offsets of the mismatch records, and overloaded.
 """
 
 import os
@@ -25,6 +26,18 @@ LEAD_CYCLES = 4096
 RECORD_CYCLES = 65536
 TONE_CYCLES = spectrum.RECORD_CYCLES
 TRIM_PARTS_SEED = 7
+
+STABLE_CYCLES = 65536
+OFFSET_SIGMAS = simulate.ROOT / "model" / "offset_sigmas.txt"
+OFFSET_SPREAD = 3.0
+OFFSET_SIGMA_NAMES = ("comparator_offset_sigma_typical_mv", "comparator_offset_sigma_cold_mv",
+                      "ota1_offset_sigma_typical_mv", "ota1_offset_sigma_cold_mv")
+
+OVERLOAD_SETTLE = 4096
+OVERLOAD_CYCLES = 1000
+OVERLOAD_LEVEL = 1.0
+RETURN_LEVEL = 0.5
+RETURN_CYCLES = 8192
 
 
 def run_folder():
@@ -90,23 +103,76 @@ def sweep(binary, parameters, folder, code, seed):
 
 
 # ---------------------------------------------------------------- DC steps
-def stable_walk(binary, parameters, folder, code, sign, seed):
+def stable_walk(binary, parameters, folder, code, sign, seed, offsets=None):
     steps, passes = [], []
     bits_path = folder / "dc_bits.txt"
     for index, step in enumerate(figures.stable_steps()):
         vin = sign * step
         found = simulate.run(binary, {"params": parameters, "seed": seed + index, "mode": "dc",
-                                      "level": f"{vin:.6f}", "cycles": RECORD_CYCLES, "lead": 0,
-                                      "trim": code, "bits": bits_path}, folder)
+                                      "level": f"{vin:.6f}", "cycles": STABLE_CYCLES, "lead": 0,
+                                      "trim": code, "bits": bits_path, **(offsets or {})}, folder)
         for name in ("ones", "clipped_cycles"):
             if name not in found:
                 raise RuntimeError(f"model_tb printed no {name} at {vin}")
         steps.append(vin)
-        passes.append(figures.stable_step_passes(int(found["ones"]), RECORD_CYCLES,
+        passes.append(figures.stable_step_passes(int(found["ones"]), STABLE_CYCLES,
                                                  int(found["clipped_cycles"]), vin))
         if not passes[-1]:
             break
     return steps, passes
+
+
+def read_offset_sigmas(path=OFFSET_SIGMAS):
+    """The larger of the typical and the cold sigma of each offset record, in mV."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no offset sigma file {path} (python3 records/offset_sigmas.py)")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, equals, text = (part.strip() for part in line.partition("="))
+        try:
+            value = float(text)
+        except ValueError:
+            value = float("nan")
+        if not equals or name not in OFFSET_SIGMA_NAMES or name in values or not np.isfinite(value) or value <= 0:
+            raise RuntimeError(f"{path}:{number}: not an offset sigma line: {line!r}")
+        values[name] = value
+    missing = [name for name in OFFSET_SIGMA_NAMES if name not in values]
+    if missing:
+        raise RuntimeError(f"{path}: no {', '.join(missing)}")
+    return {"comparator": max(values["comparator_offset_sigma_typical_mv"], values["comparator_offset_sigma_cold_mv"]),
+            "ota1": max(values["ota1_offset_sigma_typical_mv"], values["ota1_offset_sigma_cold_mv"])}
+
+
+def offset_walks(binary, parameters, folder, code, seed, sigmas):
+    """Both walks at each sign combination of the two offsets at OFFSET_SPREAD sigma."""
+    walks = {}
+    for comparator_sign, comparator_name in ((+1, "plus"), (-1, "minus")):
+        for ota1_sign, ota1_name in ((+1, "plus"), (-1, "minus")):
+            offsets = {"comparator_offset_shift_mv": f"{comparator_sign * OFFSET_SPREAD * sigmas['comparator']:.4f}",
+                       "ota1_offset_mv": f"{ota1_sign * OFFSET_SPREAD * sigmas['ota1']:.4f}"}
+            walks[f"comparator_{comparator_name}_ota1_{ota1_name}"] = (
+                stable_walk(binary, parameters, folder, code, +1, 1000 * seed, offsets),
+                stable_walk(binary, parameters, folder, code, -1, 2000 * seed, offsets))
+    return walks
+
+
+# ---------------------------------------------------------------- overload
+def overload_record(binary, parameters, folder, code, sign, seed):
+    """Recovery after OVERLOAD_CYCLES at OVERLOAD_LEVEL, back at RETURN_LEVEL, of one sign."""
+    bits_path = folder / "overload_bits.txt"
+    found = simulate.run(binary, {"params": parameters, "seed": seed, "mode": "overload",
+                                  "level": f"{sign * RETURN_LEVEL:.6f}", "cycles": RETURN_CYCLES,
+                                  "lead": OVERLOAD_SETTLE + OVERLOAD_CYCLES, "overload": OVERLOAD_CYCLES,
+                                  "overload_level": f"{sign * OVERLOAD_LEVEL:.6f}", "trim": code,
+                                  "bits": bits_path}, folder)
+    if "overload_ones" not in found:
+        raise RuntimeError("model_tb printed no overload_ones")
+    bits = simulate.read_bits(bits_path, RETURN_CYCLES)
+    recovery = figures.overload_recovery(bits, (1 + sign * RETURN_LEVEL) / 2)
+    return recovery, found["overload_ones"] / OVERLOAD_CYCLES
 
 
 def write_sweep(folder, levels, sndrs, record):
@@ -125,6 +191,7 @@ def write_sweep(folder, levels, sndrs, record):
 def main():
     folder = run_folder()
     seed = base_seed()
+    sigmas = read_offset_sigmas()
     parameters = corner_parameters(folder)
     values = simulate.read_parameters(parameters)
     loop, trim = build_benches(folder)
@@ -138,6 +205,10 @@ def main():
     positive = stable_walk(loop, parameters, folder, code, +1, 1000 * seed)
     negative = stable_walk(loop, parameters, folder, code, -1, 2000 * seed)
     stable = figures.max_stable_input(positive, negative)
+    walks = offset_walks(loop, parameters, folder, code, seed, sigmas)
+    stable_offsets, _ = figures.worst_offset_combination(walks)
+    overloads = {name: overload_record(loop, parameters, folder, code, sign, 3000 * seed + index)
+                 for index, (sign, name) in enumerate(((+1, "positive"), (-1, "negative")))}
 
     print(f"trim_code = {code}")
     print(f"noise_in_band_uv = {values['noise_in_band_uv']:.3f}")
@@ -147,6 +218,15 @@ def main():
     print(f"max_stable_positive = {figures.last_pass_before_failure(*positive):.2f}")
     print(f"max_stable_negative = {figures.last_pass_before_failure(*negative):.2f}")
     print(f"max_stable_input = {stable:.2f}")
+    print(f"comparator_offset_sigma_mv = {sigmas['comparator']:.3f}")
+    print(f"ota1_offset_sigma_mv = {sigmas['ota1']:.3f}")
+    for name, pair in walks.items():
+        print(f"max_stable_offsets_{name} = {figures.max_stable_input(*pair):.2f}")
+    print(f"max_stable_input_offsets = {stable_offsets:.2f}")
+    for name, (recovery, density) in overloads.items():
+        print(f"overload_density_{name} = {density:.4f}")
+        print(f"overload_recovery_{name} = {recovery}")
+    print(f"overload_recovery_cycles = {max(recovery for recovery, _ in overloads.values())}")
 
 
 if __name__ == "__main__":

@@ -12,20 +12,32 @@ module model_tb;
   real        vin = 0.0;
   logic       bitstream, clipped;
   real        x1, x2;
+  real        comparator_offset_shift_mv = 0.0, ota1_offset_mv = 0.0;
 
   modulator_model dut (
-    .clk, .reset, .vin, .chop, .trim, .cin_scale(1.0),
+    .clk, .reset, .vin, .chop, .trim, .cin_scale(1.0), .comparator_offset_shift_mv, .ota1_offset_mv,
     .bitstream, .x1, .x2, .clipped
   );
+
+  // ---------------------------------------------------------------- offsets
+  // Added to the parameter file's comparator offset and to ota1, for one run
+  initial begin
+    void'($value$plusargs("comparator_offset_shift_mv=%f", comparator_offset_shift_mv));
+    void'($value$plusargs("ota1_offset_mv=%f", ota1_offset_mv));
+  end
 
   // ---------------------------------------------------------------- stimulus
   // A tone sits on bin tone_bin of the recorded cycles and runs through the
   // lead-in too, so the record starts on a settled loop. The last history
   // cycles of the lead-in are written ahead of the record for the decimator.
+  // In overload mode the last overload cycles of the lead-in hold
+  // overload_level, and the record starts on the first cycle back at level.
   initial begin
     string  mode, bits_path;
     real    level, vref, period, phase;
     integer lead, history, cycles, tone_bin, chop_arg, trim_arg, file, ones, clipped_cycles, count_from;
+    integer overload_cycles, overload_ones, overload_clipped;
+    real    overload_level;
     real    peak1, peak2, square1, square2;
 
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode=tone|dc");
@@ -38,9 +50,13 @@ module model_tb;
     if (!$value$plusargs("trim=%d", trim_arg)) trim_arg = 16;
     if (!$value$plusargs("chop=%d", chop_arg)) chop_arg = 0;
     if (!$value$plusargs("count_from=%d", count_from)) count_from = 0;
-    if (mode != "tone" && mode != "dc") $fatal(1, "model_tb: unknown mode %s", mode);
+    if (mode != "tone" && mode != "dc" && mode != "overload") $fatal(1, "model_tb: unknown mode %s", mode);
     if (count_from < 0 || count_from >= cycles) $fatal(1, "model_tb: count_from %0d outside the record", count_from);
     if (history < 0 || history > lead) $fatal(1, "model_tb: history %0d outside the lead of %0d", history, lead);
+    if (!$value$plusargs("overload=%d", overload_cycles)) overload_cycles = 0;
+    if (!$value$plusargs("overload_level=%f", overload_level)) overload_level = 0.0;
+    if (mode == "overload" && (overload_cycles <= 0 || overload_cycles > lead))
+      $fatal(1, "model_tb: overload mode needs 0 < +overload= <= +lead=");
     trim = trim_arg[4:0];
     chop = chop_arg[0];
 
@@ -52,6 +68,8 @@ module model_tb;
 
     ones = 0;
     clipped_cycles = 0;
+    overload_ones = 0;
+    overload_clipped = 0;
     peak1 = 0.0;
     peak2 = 0.0;
     square1 = 0.0;
@@ -61,12 +79,18 @@ module model_tb;
       if (mode == "tone") begin
         phase = 2.0 * 3.14159265358979 * tone_bin * ((n % cycles + cycles) % cycles) / cycles;
         vin = level * vref * $sin(phase);
+      end else if (mode == "overload" && n < 0 && n >= -overload_cycles) begin
+        vin = overload_level * vref;
       end else begin
         vin = level * vref;
       end
       #(period / 2.0) clk = 1'b1;
       #(period / 2.0) clk = 1'b0;
       if (n >= -history) $fwrite(file, "%0d\n", bitstream);
+      if (mode == "overload" && n < 0 && n >= -overload_cycles) begin
+        overload_ones = overload_ones + bitstream;
+        if (clipped) overload_clipped = overload_clipped + 1;
+      end
       if (n >= 0) begin
         ones = ones + bitstream;
         if (clipped) clipped_cycles = clipped_cycles + 1;
@@ -85,6 +109,10 @@ module model_tb;
     $display("x2_peak_v = %.6f", peak2);
     $display("x1_rms_v = %.6f", $sqrt(square1 / (cycles - count_from)));
     $display("x2_rms_v = %.6f", $sqrt(square2 / (cycles - count_from)));
+    if (mode == "overload") begin
+      $display("overload_ones = %0d", overload_ones);
+      $display("overload_clipped_cycles = %0d", overload_clipped);
+    end
     $finish;
   end
 

@@ -10,6 +10,8 @@ module modulator_model #(parameter int SEED_OFFSET = 0) (
   input  logic       chop,
   input  logic [4:0] trim,
   input  real        cin_scale,
+  input  real        comparator_offset_shift_mv = 0.0,
+  input  real        ota1_offset_mv = 0.0,
   output logic       bitstream,
   output real        x1,
   output real        x2,
@@ -205,6 +207,10 @@ module modulator_model #(parameter int SEED_OFFSET = 0) (
   // ---------------------------------------------------------------- loop
   // Delaying integrators: the comparator decides on x2 of the last phase 2,
   // and x2 integrates the x1 that was held before x1 itself moves.
+  // ota1_offset_mv is ota1's inp - inn (sumn - sump) at balance. The summing
+  // nodes sit there in both phases, so each phase 2 the input and reference
+  // capacitors, charged against vcm in phase 1, add (Cin + Cref) times it,
+  // against 2 Cin times the input.
   always @(posedge clk) begin
     real feedback, input_v, cin, cref, denominator, target1, target2, next1, next2;
 
@@ -214,7 +220,7 @@ module modulator_model #(parameter int SEED_OFFSET = 0) (
       bitstream <= 1'b0;
       clipped <= 1'b0;
     end else begin
-      feedback = (x2 - offset_v >= 0.0) ? 1.0 : -1.0;
+      feedback = (x2 - offset_v - comparator_offset_shift_mv * 1e-3 >= 0.0) ? 1.0 : -1.0;
       input_v = (chop ? -vin : vin) + input_noise();
 
       denominator = cint2_pf * (1.0 + 1.0 / gain2) + (csum2_pf + cs2_pf + cref2_pf) / gain2;
@@ -226,7 +232,8 @@ module modulator_model #(parameter int SEED_OFFSET = 0) (
       cref = reference_pf(trim);
       denominator = cint1_pf * (1.0 + 1.0 / gain1) + (csum1_pf + cin + cref) / gain1;
       target1 = (x1 * (cint1_pf * (1.0 + 1.0 / gain1) + csum1_pf / gain1)
-                 + 2.0 * (cin * input_v - cref * vref_v * feedback)) / denominator;
+                 + 2.0 * (cin * input_v - cref * vref_v * feedback)
+                 - (cin + cref) * ota1_offset_mv * 1e-3) / denominator;
       next1 = clip(settle(x1, target1, tau1_ns, slew1, settle_window_ns), ota1_swing_v);
 
       x1 <= next1;

@@ -72,3 +72,71 @@ def test_step_verdict():
     assert not figures.stable_step_passes(16384, 65536, 0, 0.5)
     with pytest.raises(ValueError):
         figures.stable_step_passes(70000, 65536, 0, 0.5)
+
+
+# ---------------------------------------------------------------- stable input under offsets
+def _walks(last_positive, last_negative):
+    steps = figures.stable_steps()
+    return ((steps, [step <= last_positive for step in steps]),
+            ([-step for step in steps], [step <= last_negative for step in steps]))
+
+
+def test_worst_offset_combination_in_both_orders():
+    first = {"comparator_plus_ota1_plus": _walks(0.84, 0.80), "comparator_minus_ota1_plus": _walks(0.77, 0.83)}
+    second = dict(reversed(list(first.items())))
+    assert figures.worst_offset_combination(first) == (pytest.approx(0.77), "comparator_minus_ota1_plus")
+    assert figures.worst_offset_combination(second) == (pytest.approx(0.77), "comparator_minus_ota1_plus")
+
+
+def test_worst_offset_combination_needs_a_walk():
+    with pytest.raises(ValueError):
+        figures.worst_offset_combination({})
+
+
+# ---------------------------------------------------------------- overload recovery
+# 1101 repeated reads exactly 0.75 in any 256-bit window. A window that begins
+# with m extra ones holds m + ones(1101 over 256 - m bits): 194 of 256 for
+# m = 9 (0.0078 high) and 195 for m = 10 (0.0117 high), so after a run of ones
+# ending at cycle E (a multiple of 4) the first tracking window starts at
+# E - 9.
+def _pattern(length, word=(1, 1, 0, 1)):
+    return [word[index % 4] for index in range(length)]
+
+
+def test_recovery_after_a_run_of_ones():
+    bits = [1] * 100 + _pattern(1024)
+    assert figures.overload_recovery(bits, 0.75) == 91
+
+
+def test_recovery_after_a_run_of_zeros():
+    bits = [0] * 100 + _pattern(1024, (0, 0, 1, 0))
+    assert figures.overload_recovery(bits, 0.25) == 91
+
+
+def test_recovery_of_a_settled_loop_is_zero():
+    assert figures.overload_recovery(_pattern(1024), 0.75) == 0
+
+
+@pytest.mark.parametrize("first, second, expected", [(48, 20, 811), (20, 48, 839)])
+def test_last_disturbance_stands_in_both_orders(first, second, expected):
+    bits = _pattern(2048)
+    bits[200:200 + first] = [1] * first
+    bits[800:800 + second] = [1] * second
+    assert figures.overload_recovery(bits, 0.75) == expected
+
+
+def test_no_recovery_reads_the_whole_record():
+    assert figures.overload_recovery([1] * 1024, 0.75) == 1024 - 256 + 1
+
+
+def test_garbled_overload_record_fails():
+    with pytest.raises(ValueError):
+        figures.overload_recovery(_pattern(1023) + [2], 0.75)
+    with pytest.raises(ValueError):
+        figures.overload_recovery([0.0, 1.0] * 512, 0.5)
+    with pytest.raises(ValueError):
+        figures.overload_recovery(_pattern(255), 0.75)
+    with pytest.raises(ValueError):
+        figures.overload_recovery(_pattern(1024), 1.5)
+    with pytest.raises(ValueError):
+        figures.overload_recovery([], 0.75)
