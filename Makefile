@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
 # Makefile  bohea-shaper builds, benches and sign-off
 # ------------------------------------------------------------------------------
-PYTHON   ?= python3
-SIGNOFF  ?= signoff
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER   ?= typical
-KLAYOUT  ?= klayout
-PDK_ROOT ?= /opt/pdk
+PYTHON      ?= python3
+SIGNOFF     ?= signoff
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER      ?= typical
+KLAYOUT     ?= klayout
+RECORD_JOBS ?= 2
+PDK_ROOT    ?= /opt/pdk
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all modulator model coefficients layout extract layout-png unit signoff test pending bench crossings comparator-offset ota1-offset offset-sigmas datasheet clean
@@ -73,17 +74,18 @@ crossings:
 
 comparator-offset:
 	@status=0; \
-	$(SIGNOFF) sim records/crossings.toml comparator_offset --corner typical --samples 30 -j 2 --out build/runs/records_offset || status=1; \
-	$(SIGNOFF) sim records/crossings.toml comparator_offset --corner cold --samples 30 -j 2 --out build/runs/records_offset_cold || status=1; \
+	$(SIGNOFF) sim records/crossings.toml comparator_offset --corner typical --samples 30 -j $(RECORD_JOBS) --out build/runs/records_offset || status=1; \
+	$(SIGNOFF) sim records/crossings.toml comparator_offset --corner cold --samples 30 -j $(RECORD_JOBS) --out build/runs/records_offset_cold || status=1; \
 	exit $$status
 
 ota1-offset: extract
 	@status=0; \
-	$(SIGNOFF) sim records/crossings.toml ota1_offset --corner typical --samples 30 -j 2 --out build/runs/records_ota1_offset || status=1; \
-	$(SIGNOFF) sim records/crossings.toml ota1_offset --corner cold --samples 30 -j 2 --out build/runs/records_ota1_offset_cold || status=1; \
+	$(SIGNOFF) sim records/crossings.toml ota1_offset --corner typical --samples 30 -j $(RECORD_JOBS) --out build/runs/records_ota1_offset || status=1; \
+	$(SIGNOFF) sim records/crossings.toml ota1_offset --corner cold --samples 30 -j $(RECORD_JOBS) --out build/runs/records_ota1_offset_cold || status=1; \
 	exit $$status
 
-# the model's offset sigmas, from the run folders of the two targets above
+# the model's offset sigmas, from the run folders of ota1-offset and the
+# comparator's table in the records
 offset-sigmas:
 	$(PYTHON) records/offset_sigmas.py
 

@@ -71,6 +71,27 @@ def stable_steps(step=STABLE_STEP, limit=STABLE_LIMIT):
     return [round(step * k, 6) for k in range(1, count + 1)]
 
 
+def largest_unclipped_level(levels, clipped):
+    """Highest sweep level below the first level whose record clipped, levels rising.
+
+    As with the DC walk, a clean level above a clipped one is never counted.
+    """
+    if len(levels) != len(clipped) or not len(levels):
+        raise ValueError("levels and clipped counts differ in length or are empty")
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise ValueError("sweep levels must rise")
+    if any(count < 0 for count in clipped):
+        raise ValueError("a clipped count is negative")
+    if clipped[0]:
+        raise ValueError(f"the smallest tone, {levels[0]} dBFS, clipped")
+    last = levels[0]
+    for level, count in zip(levels, clipped):
+        if count:
+            break
+        last = level
+    return float(last)
+
+
 def worst_offset_combination(walks):
     """Lowest max_stable_input over offset combinations, and the combination it came from.
 

@@ -82,24 +82,28 @@ def trim_search(binary, parameters, folder, cin_scale=1.0, seed=TRIM_PARTS_SEED)
 
 # ---------------------------------------------------------------- amplitude sweep
 def tone_record(binary, parameters, folder, level_dbfs, code, seed):
-    """The decimated record of a tone on the record's tone bin, its filter history from the lead-in."""
+    """The decimated record of a tone on the record's tone bin, its filter history from the lead-in,
+    and the recorded cycles on which an integrator state sat at its clip level."""
     bits_path = folder / "tone_bits.txt"
-    simulate.run(binary, {"params": parameters, "seed": seed, "mode": "tone",
-                          "level": f"{10 ** (level_dbfs / 20):.9f}", "cycles": TONE_CYCLES,
-                          "tone_bin": spectrum.TONE_BIN, "lead": LEAD_CYCLES,
-                          "history": spectrum.HISTORY_CYCLES, "trim": code, "bits": bits_path}, folder)
+    found = simulate.run(binary, {"params": parameters, "seed": seed, "mode": "tone",
+                                  "level": f"{10 ** (level_dbfs / 20):.9f}", "cycles": TONE_CYCLES,
+                                  "tone_bin": spectrum.TONE_BIN, "lead": LEAD_CYCLES,
+                                  "history": spectrum.HISTORY_CYCLES, "trim": code, "bits": bits_path}, folder)
+    if "clipped_cycles" not in found:
+        raise RuntimeError(f"model_tb printed no clipped_cycles at {level_dbfs} dBFS")
     bits = simulate.read_bits(bits_path, spectrum.HISTORY_CYCLES + TONE_CYCLES)
-    return spectrum.decimate(2 * bits - 1)
+    return spectrum.decimate(2 * bits - 1), int(found["clipped_cycles"])
 
 
 def sweep(binary, parameters, folder, code, seed):
     levels = figures.amplitude_sweep()
-    sndrs, records = [], []
+    sndrs, records, clipped = [], [], []
     for index, level in enumerate(levels):
-        record = tone_record(binary, parameters, folder, level, code, seed + index)
+        record, clipped_cycles = tone_record(binary, parameters, folder, level, code, seed + index)
         sndrs.append(spectrum.sndr_db(record)[0])
         records.append(record)
-    return levels, sndrs, records
+        clipped.append(clipped_cycles)
+    return levels, sndrs, records, clipped
 
 
 # ---------------------------------------------------------------- DC steps
@@ -197,8 +201,9 @@ def main():
     loop, trim = build_benches(folder)
 
     code = trim_search(trim, parameters, folder)
-    levels, sndrs, records = sweep(loop, parameters, folder, code, 100 * seed)
+    levels, sndrs, records, clipped = sweep(loop, parameters, folder, code, 100 * seed)
     peak, peak_level = figures.peak_sndr(levels, sndrs)
+    sine_level = figures.largest_unclipped_level(levels, clipped)
     dynamic = figures.dynamic_range(levels, sndrs)
     write_sweep(folder, levels, sndrs, records[levels.index(peak_level)])
 
@@ -215,6 +220,11 @@ def main():
     print(f"peak_level_dbfs = {peak_level:.1f}")
     print(f"peak_sndr_db = {peak:.2f}")
     print(f"dynamic_range_db = {dynamic:.2f}")
+    print(f"sweep_top_dbfs = {levels[-1]:.1f}")
+    print(f"sweep_top_clipped_cycles = {clipped[-1]}")
+    print(f"largest_sine_dbfs = {sine_level:.1f}")
+    print(f"largest_sine_vref = {10 ** (sine_level / 20):.3f}")
+    print(f"largest_sine_sndr_db = {sndrs[levels.index(sine_level)]:.2f}")
     print(f"max_stable_positive = {figures.last_pass_before_failure(*positive):.2f}")
     print(f"max_stable_negative = {figures.last_pass_before_failure(*negative):.2f}")
     print(f"max_stable_input = {stable:.2f}")

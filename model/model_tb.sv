@@ -40,7 +40,7 @@ module model_tb;
     real    overload_level;
     real    peak1, peak2, square1, square2;
 
-    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode=tone|dc");
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode=tone|dc|overload");
     if (!$value$plusargs("level=%f", level)) $fatal(1, "model_tb: no +level=");
     if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "model_tb: no +cycles=");
     if (!$value$plusargs("bits=%s", bits_path)) $fatal(1, "model_tb: no +bits=FILE");

@@ -140,3 +140,26 @@ def test_garbled_overload_record_fails():
         figures.overload_recovery(_pattern(1024), 1.5)
     with pytest.raises(ValueError):
         figures.overload_recovery([], 0.75)
+
+
+# ---------------------------------------------------------------- largest sine
+def test_largest_unclipped_level_stops_at_the_first_clip():
+    levels = figures.amplitude_sweep()
+    clean = [0] * len(levels)
+    assert figures.largest_unclipped_level(levels, clean) == pytest.approx(-1.0)
+    clipped_top = clean[:-1] + [12]
+    assert figures.largest_unclipped_level(levels, clipped_top) == pytest.approx(-2.0)
+    band = clean[:]
+    band[levels.index(-4.0)] = 3
+    assert figures.largest_unclipped_level(levels, band) == pytest.approx(-5.0)
+
+
+def test_largest_unclipped_level_refuses_a_bad_sweep():
+    with pytest.raises(ValueError):
+        figures.largest_unclipped_level([-80.0, -60.0], [1, 0])
+    with pytest.raises(ValueError):
+        figures.largest_unclipped_level([-60.0, -80.0], [0, 0])
+    with pytest.raises(ValueError):
+        figures.largest_unclipped_level([-80.0, -60.0], [0])
+    with pytest.raises(ValueError):
+        figures.largest_unclipped_level([], [])
