@@ -49,17 +49,17 @@ Every row of the specification is listed below with its limit. Every bench simul
 | trim_setup_slack, trim_hold_slack | at least 0 ns | 27.136 ns, 0.124 ns | slow and fast with 5 % derate | met | trim_flow |
 | trim_route | 0 violations | 0 | 0 | met | trim_flow |
 
-The drawn first integrator has its own configuration, `signoff/integrator1.toml`, which judges the leaf alone on the netlist that signoff extracts with Magic (unmerged), at every corner. The table below gives its figures (`signoff run signoff/integrator1.toml`, extracted layout).
+The drawn first integrator has its own configuration, `signoff/integrator1.toml`, which judges the leaf alone at every corner on the merged netlist that every bench simulates (`build/extracted/integrator1_leaf_merged.spice`, named there as the leaf's `extracted` netlist). signoff checks that netlist against the schematic (131 devices and 39 ports match) and against the wiring capacitance of Magic's own extraction (2451 fF). The table below gives its figures (`signoff run signoff/integrator1.toml --only pex,lvs` and `signoff sim signoff/integrator1.toml ota1_loop --corner typical,fast`, extracted layout).
 
 | Item | Figure |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | LVS against `circuits/integrator1_leaf.spice` | match |
 | area | 362.5 um by 291.9 um, 0.106 mm2 |
-| ota1_phase_margin on the leaf alone | 64.3 deg at typical, 62.9 deg at fast (φ1), at least 60 |
+| ota1_phase_margin on the leaf alone, merged netlist | 64.9 deg at typical, 63.5 deg at fast (φ1), at least 60 |
 | planted layout fault (one Crefa unit drawn as a Cinp unit) | refused by LVS |
 
-The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ideal 10 uA bias references and the second integrator's input as capacitors (0.27 pF in φ1, 0.02 pF in φ2), because bias and integrator2 are not drawn. That load puts Cs2 straight on the outputs without its sampling gate, and the margin at the fast corner reads 62.9 deg against 65.1 deg with the real integrator2 leaf on the same unmerged netlist. The merged netlist that the modulator configuration simulates reads ota1_loop within 0.5 deg of Magic's unmerged netlist at the fast corner (65.6 against 65.1 deg), and its settling error at the slow corner is 75.5 uV against 69.5 uV, so the merged figures are the ones reported.
+The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ideal 10 uA bias references and the second integrator's input as capacitors (0.27 pF in φ1, 0.02 pF in φ2), because bias and integrator2 are not drawn. That load puts Cs2 straight on the outputs without its sampling gate, so the margin at the fast corner reads 63.5 deg on the leaf alone against 65.6 deg with the real integrator2 leaf in the modulator configuration, both on the merged netlist. Magic's unmerged netlist read 62.9 deg on the leaf alone and 65.1 deg with integrator2 at fast, and a settling error of 69.5 uV at the slow corner against 75.5 uV on the merged netlist, so the merged figures are the ones reported. Every figure of the extracted first integrator in this file comes from the merged netlist, in both configurations.
 
 The extracted code-16 input gain at typical is 0.9997 with chop low and 1.0027 with chop high (integrator1_trim on the unmerged netlist, the last of three recorded steps in the design failure notes, section 4.5). Architecture section 5 allows 0.1 % between the extracted Cref/Cin ratio at code 16 and 1. model_trim reads that ratio from the extraction as 1.0005 at typical, 0.9999 at slow and cold and 1.0012 at fast, so the fast corner misses by 0.02 %, and the item stays on the pending list with the untraced 0.3 % between the chop states.
 
