@@ -322,6 +322,42 @@ keeps its vectors in the constant plot, because ``let`` vectors of the
 current plot are lost at each run. Any later cold mismatch bench that holds
 clockgen may meet the same operating point.
 
+
+3.11 States read at the phase-2 edge
+------------------------------------
+
+The first reading of the integrator states for the model comparison took x1
+and x2 at each rising edge of bit_clk. That edge comes with the start of
+phase 2, when both integrators begin their step, so each reading fell on a
+transient and its rms followed the edge's timing rather than the loop. The
+states are now read a quarter period before each rising edge, late in phase 1,
+where each holds the result of the last phase 2 (benches/density.py). The test
+puts a moving value on the states during phase 2, so a reading at the edge
+fails it.
+
+3.12 Cost of the model's comparator offset search
+-------------------------------------------------
+
+The model's comparator offset search (model/decks/comparator_offset.sp)
+bisected +-128 mV in 11 halvings with a 0.2 ns step cap and took 72.5 s of
+CPU at typical in every model, trim and modulator run. The deck has no
+mismatch, so its thresholds lie within a millivolt of zero. It now bisects
++-16 mV in 8 halvings with a 1 ns cap, the same 0.125 mV resolution, and takes
+40.3 s at typical with the same thresholds (+-0.0625 mV). A threshold that
+reaches the edge of the range still stops the model's parameters
+(model/parameters.py). The mismatch records keep their own bench
+(benches/comparator_offset.sp) with the +-128 mV range, because their offsets
+reach tens of millivolts.
+
+3.13 make extract on a clean clone
+----------------------------------
+
+Once the drawn leaf named the merged netlist as its ``extracted`` netlist in
+signoff/integrator1.toml, ``signoff extract`` refused to run on a clean clone,
+because the netlist it names is made from the extraction that was to be
+written. The netlist's path is now a variable of that configuration, and
+``make extract`` sets it empty while Magic writes the extraction.
+
 4 Layout
 ========
 
