@@ -22,11 +22,15 @@ module model_tb;
   // A tone sits on bin tone_bin of the recorded cycles and runs through the
   // lead-in too, so the record starts on a settled loop. The last history
   // cycles of the lead-in are written ahead of the record for the decimator.
+  // Bits go out 64 to a line, earliest first, and the last line holds the
+  // rest, because an $fwrite for every bit cost a tenth of the simulation.
   initial begin
     string  mode, bits_path;
     real    level, vref, period, phase;
     integer lead, history, cycles, tone_bin, chop_arg, trim_arg, file, ones, clipped_cycles, count_from;
     real    peak1, peak2, square1, square2;
+    logic [63:0] word;
+    integer      filled;
 
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode=tone|dc");
     if (!$value$plusargs("level=%f", level)) $fatal(1, "model_tb: no +level=");
@@ -50,6 +54,8 @@ module model_tb;
     file = $fopen(bits_path, "w");
     if (file == 0) $fatal(1, "model_tb: cannot write %s", bits_path);
 
+    word = '0;
+    filled = 0;
     ones = 0;
     clipped_cycles = 0;
     peak1 = 0.0;
@@ -66,7 +72,14 @@ module model_tb;
       end
       #(period / 2.0) clk = 1'b1;
       #(period / 2.0) clk = 1'b0;
-      if (n >= -history) $fwrite(file, "%0d\n", bitstream);
+      if (n >= -history) begin
+        word = {word[62:0], bitstream};
+        filled = filled + 1;
+        if (filled == 64) begin
+          $fwrite(file, "%b\n", word);
+          filled = 0;
+        end
+      end
       if (n >= 0) begin
         ones = ones + bitstream;
         if (clipped) clipped_cycles = clipped_cycles + 1;
@@ -77,6 +90,10 @@ module model_tb;
         square1 = square1 + x1 * x1;
         square2 = square2 + x2 * x2;
       end
+    end
+    if (filled > 0) begin
+      for (integer k = filled - 1; k >= 0; k--) $fwrite(file, "%0d", word[k]);
+      $fwrite(file, "\n");
     end
     $fclose(file);
     $display("ones = %0d", ones);

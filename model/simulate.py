@@ -14,6 +14,7 @@ TRIM_CTRL = ROOT / "logic" / "trim_ctrl.sv"
 LOOP_BENCH = [MODEL, ROOT / "model" / "model_tb.sv"]
 TRIM_LOOP_BENCH = [MODEL, TRIM_CTRL, ROOT / "model" / "trim_loop_tb.sv"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+BITS_PER_LINE = 64
 
 
 def build(top, sources, folder):
@@ -23,9 +24,11 @@ def build(top, sources, folder):
     for source in sources:
         if not Path(source).is_file():
             raise RuntimeError(f"no source {source}")
-    # One compile job, as every simulation here keeps to one core
+    # One compile job, as every simulation here keeps to one core. The model's
+    # C++ is built at -O2 in place of Verilator's -Os, which runs a record in
+    # about two thirds of the time and writes the same bits.
     command = ["verilator", "--binary", "--timing", "-j", "1", "-O3", "-Wno-ZERODLY", "-Wno-WIDTHEXPAND",
-               "--top-module", top, "-Mdir", str(objects), *map(str, sources)]
+               "-MAKEFLAGS", "OPT_FAST=-O2", "--top-module", top, "-Mdir", str(objects), *map(str, sources)]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"build_{top}.log").write_text(result.stdout + result.stderr)
     binary = objects / f"V{top}"
@@ -53,14 +56,19 @@ def run(binary, plusargs, folder):
 
 
 def read_bits(path, count):
-    """The 0 and 1 lines that model_tb writes, exactly count of them, as an array."""
+    """The bits that model_tb writes, 64 digits of 0 or 1 a line and the rest on the last, as an array."""
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"no bit record {path}")
     data = np.fromfile(path, dtype=np.uint8)
-    digits, ends = data[0::2], data[1::2]
-    if data.size != 2 * count or np.any(ends != ord("\n")) or np.any((digits != ord("0")) & (digits != ord("1"))):
-        raise RuntimeError(f"{path}: expected {count} lines of 0 or 1, found {data.size} bytes that are not")
+    lines = -(-count // BITS_PER_LINE)
+    position = np.arange(data.size)
+    ends = ((position + 1) % (BITS_PER_LINE + 1) == 0) | (position == data.size - 1)
+    if count < 1 or data.size != count + lines:
+        raise RuntimeError(f"{path}: expected {count} bits on {lines} lines, found {data.size} bytes")
+    digits = data[~ends]
+    if np.any(data[ends] != ord("\n")) or np.any((digits != ord("0")) & (digits != ord("1"))):
+        raise RuntimeError(f"{path}: not lines of {BITS_PER_LINE} digits of 0 or 1 with the rest on the last")
     return (digits - ord("0")).astype(np.int64)
 
 

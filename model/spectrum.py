@@ -42,11 +42,21 @@ def decimate(bits):
         raise ValueError(f"decimation needs 64 n + {HISTORY_CYCLES} samples in one dimension, not {bits.shape}")
     if not np.all(np.isfinite(bits)):
         raise ValueError("decimator input holds a value that is not finite")
-    box = np.ones(DECIMATION)
-    stage = bits
-    for _ in range(ORDER - 1):
-        stage = np.convolve(stage, box, mode="valid")
-    return stage.reshape(-1, DECIMATION).sum(axis=1) / DECIMATION ** ORDER
+
+    # Polyphase form: rows of 64 inputs, each output from three rows in turn
+    padding = ORDER * DECIMATION - FILTER_TAPS
+    rows = np.concatenate([bits, np.zeros(padding)]).reshape(-1, DECIMATION)
+    taps = np.concatenate([sinc_taps(), np.zeros(padding)]).reshape(ORDER, DECIMATION)
+    count = rows.shape[0] - ORDER + 1
+    return sum((rows[phase:phase + count] * taps[phase]).sum(axis=1) for phase in range(ORDER))
+
+
+def sinc_taps():
+    """Impulse response of the decimator, three boxes of 64 over 64^3."""
+    taps = np.ones(1)
+    for _ in range(ORDER):
+        taps = np.convolve(taps, np.ones(DECIMATION))
+    return taps / DECIMATION ** ORDER
 
 
 def droop(frequency):

@@ -75,6 +75,12 @@ def test_first_output_covers_the_history_only():
     assert spectrum.decimate(after)[0] == 0.0
 
 
+def test_matches_the_full_convolution():
+    inputs = np.random.default_rng(17).normal(size=64 * 500 + HISTORY)
+    expected = np.convolve(inputs, sinc3_taps(), mode="valid")[::64]
+    assert np.allclose(spectrum.decimate(inputs), expected, rtol=0, atol=1e-14)
+
+
 def test_droop_at_the_band_edge():
     # sinc^3 at 24 kHz: (sin(pi/8) / (64 sin(pi 24 kHz / 12.288 MHz)))^3
     expected = 60 * math.log10(math.sin(math.pi / 8) / (64 * math.sin(math.pi * 24e3 / CLOCK_HZ)))
