@@ -318,6 +318,13 @@ ec60cdb, with this command::
         --config signoff/modulator.toml build/signoff/modulator \
         --config signoff/integrator1.toml build/signoff/integrator1
 
+That CI run measured the model's SNDR on the first record, which left out
+the noise below 1.5 kHz (design failure notes, section 5.6). The rows
+peak_sndr, peak_sndr_stretch and dynamic_range_stretch of the table are
+therefore 1.7 to 2.4 dB above the model's figures on the decimated record,
+which section 7 gives at every corner. The table takes the new figures when
+it is next generated from a CI run.
+
 .. include:: datasheet_results.rst
 
 5 Curves
@@ -326,20 +333,26 @@ ec60cdb, with this command::
 5.1 SNDR against input level
 ----------------------------
 
-The model bench sweeps a coherent tone on FFT bin 5 (937.5 Hz) after the
-trim search has set the code, in 10 dB steps from -80 to -20 dBFS and then in
-1 dB steps up to -1 dBFS. The SNDR of each level is taken from 65536 samples
-under a Hann window over the 24 kHz band. The peak SNDR row is the highest
+The model bench sweeps a coherent tone after the trim search has set the
+code, at -80, -60 and -40 dBFS and then in 1 dB steps from -6 to -1 dBFS.
+Each level runs the model for 4,194,304 clock cycles after a lead-in of 4096
+cycles, and the bitstream is decimated by 64 with a sinc^3 filter to 65536
+samples at 192 kHz, so a bin is 2.93 Hz wide. The tone sits on bin 341
+(999.0 Hz). The filter's droop (0.67 dB at 24 kHz) is divided out of the
+spectrum, which is taken under a periodic Hann window. The tone is taken as
+bins 339 to 343, and noise and distortion are summed over every other bin
+from bin 7 (20.5 Hz) to bin 8192 (24 kHz). The peak SNDR row is the highest
 point of this curve, and the dynamic range is the full-scale level over the
 level at which the line through the points from -80 to -40 dBFS crosses 0 dB.
+The sweep ends at -1 dBFS, and the peak falls on that last level at every
+corner.
 
 .. figure:: sndr_vs_level.png
 
-   SNDR against input level, model, at the slow corner, which has the
-   lowest peak SNDR of the four (93.59 dB at -2 dBFS). Drawn by
-   ``doc/datasheet_plots.py`` from the ``sndr_sweep.txt`` that the model
-   bench wrote in its run folder (``signoff sim signoff/modulator.toml model
-   --corner slow``).
+   SNDR against input level, model, at the typical corner (91.97 dB at
+   -1 dBFS). Drawn by ``doc/datasheet_plots.py`` from the
+   ``sndr_sweep.txt`` that the model bench wrote in its run folder
+   (``signoff sim signoff/modulator.toml model --corner typical -j 1``).
 
 5.2 Spectrum at peak SNDR
 -------------------------
@@ -349,13 +362,15 @@ sweep.
 
 .. figure:: peak_spectrum.png
 
-   Power spectrum at peak SNDR, Hann window, model, with the 24 kHz band edge
-   marked, at the slow corner and -2 dBFS. Drawn by
-   ``doc/datasheet_plots.py`` from the ``peak_spectrum.txt`` of the same run.
+   Power spectrum at peak SNDR of the decimated record, Hann window, sinc^3
+   droop divided out, model, with the band edges at 20 Hz and 24 kHz marked,
+   at the typical corner and -1 dBFS. Drawn by ``doc/datasheet_plots.py``
+   from the ``peak_spectrum.txt`` of the same run.
 
-Both plots are redrawn from the model bench's run folder at that corner::
+Both plots are redrawn from the model bench's folder inside the run folder
+(``--out build/runs/model_typical`` for the run above)::
 
-    python3 doc/datasheet_plots.py build/signoff/modulator/spec/model/CORNER
+    python3 doc/datasheet_plots.py build/runs/model_typical/spec/model/typical
 
 5.3 Layout of the first integrator
 ----------------------------------
@@ -446,6 +461,9 @@ ota1 on its φ2 network and of the sampling switches at each corner, and
 enters the model as input-referred white and 1/f noise from a seeded
 generator. The model's peak SNDR and dynamic range rest on this estimate.
 
+7.1 Budget
+----------
+
 The table gives the in-band noise budget of the design for a -3 dBFS tone at
 85 C.
 
@@ -456,8 +474,9 @@ The table gives the in-band noise budget of the design for a -3 dBFS tone at
      - Budget (rms, in band)
      - Basis
    * - Quantization noise of the loop
-     - -104.6 dBFS
-     - ``python3 model/ntf.py``, model of the loop with ideal blocks
+     - -105.2 dBFS (3.9 uV)
+     - ``python3 model/ntf.py``, model of the loop with ideal blocks, on the
+       decimated record of section 5.1
    * - kT/C of Cin and Cref
      - 6.2 uV
      - 2kT/(Cin·OSR), calculated
@@ -471,19 +490,26 @@ The table gives the in-band noise budget of the design for a -3 dBFS tone at
      - near 10 uV
      - budget
 
+7.2 Estimate
+------------
+
 The estimate is made at every corner by ``model/parameters.py`` inside the
-model benches. The sampling switches (the schematic tgate and nswitch with
+model bench. The sampling switches (the schematic tgate and nswitch with
 Cin, and with Cref at 1.0 V and 2.0 V) are run in .noise in φ1, and each
 integrates to within 2 % of kT/C. ota1 is run in .noise on its φ2 network
 on the extracted first integrator, with the output noise taken across Cint.
 Its spectrum is fitted as white plus 1/f at 1 kHz and 1 MHz, the white part
 is integrated up to 10 GHz as noise sampled on the capacitors, and both are
-referred to the input by (Cint/2Cin)^2. The model draws the white part once
-a cycle and the 1/f part from eleven first-order sources with corners four
-times apart, all from a seeded generator.
+referred to the input by (Cint/2Cin)^2. In band, the white power is scaled
+by the share of the 6.144 MHz Nyquist band that 20 Hz to 24 kHz takes, and
+the 1/f power K/f is integrated over the same band. The model draws the white
+part once a cycle and the 1/f part from eleven first-order sources with
+corners four times apart from 1 Hz, all from a seeded generator.
 
-The table gives the estimate at each corner (model bench, parameters from
-the extracted first integrator and the schematic switches).
+The table gives the estimate at each corner. Every row comes from the model
+bench's parameter file of the run ``signoff sim signoff/modulator.toml
+model --corner CORNER -j 1`` at the corner of the row (model, parameters
+from the extracted first integrator and the schematic switches).
 
 .. list-table::
    :header-rows: 1
@@ -492,34 +518,96 @@ the extracted first integrator and the schematic switches).
      - White, φ1 (uV a sample)
      - White, φ2 (uV a sample)
      - 1/f at 1 kHz (nV/sqrt(Hz))
+     - White in band (uV rms)
+     - 1/f in band (uV rms)
      - Total in band (uV rms)
    * - typical
      - 64.5
      - 131.1
      - 140
-     - 13.37
+     - 9.13
+     - 11.80
+     - 14.92
    * - slow
      - 67.5
      - 130.3
      - 160
-     - 14.46
+     - 9.17
+     - 13.51
+     - 16.33
    * - cold
      - 56.6
      - 109.9
      - 123
-     - 11.55
+     - 7.73
+     - 10.39
+     - 12.94
    * - fast
      - 62.3
      - 131.9
      - 127
-     - 12.69
+     - 9.13
+     - 10.67
+     - 14.03
 
-The in-band total counts the 1/f part from one bin of the 65536-point
-record (187.5 Hz) to 24 kHz. It exceeds the budget's 10 uV because the 1/f
-part alone is about 9.8 uV at typical against its 2 uV share, with the PMOS
-sources and NMOS sinks of ota1 as large as its input pair. The peak SNDR
-row keeps 5.6 dB at the worst corner, and the stretch rows are missed at
-some corners, as section 4 shows.
+The total exceeds the budget's 10 uV at every corner. The 1/f part alone is
+10.4 to 13.5 uV against its 2 uV share, with the PMOS sources and NMOS sinks
+of ota1 as large as its input pair, and it is the larger part of the noise.
+
+7.3 Model figures
+-----------------
+
+The table gives the model's figures at each corner. Every row comes from the
+model, from the run ``signoff sim signoff/modulator.toml model --corner
+CORNER -j 1`` at the corner of the row, with the parameters of the estimate
+above. Noise is summed from 20 Hz to 24 kHz on the decimated record of
+section 5.1, over every bin of that band but the tone's five. The last
+column is the SNR of a full-scale tone that the estimate and the
+quantization noise of section 7.1 allow together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Peak SNDR (dB, at -1 dBFS)
+     - Dynamic range (dB)
+     - Largest stable input (Vref)
+     - Allowed by the estimate (dB)
+   * - typical
+     - 16
+     - 91.97
+     - 93.58
+     - 0.84
+     - 93.2
+   * - slow
+     - 16
+     - 91.20
+     - 92.90
+     - 0.82
+     - 92.5
+   * - cold
+     - 16
+     - 93.05
+     - 94.89
+     - 0.85
+     - 94.4
+   * - fast
+     - 15
+     - 92.40
+     - 94.15
+     - 0.85
+     - 93.7
+
+The dynamic range reads 0.4 to 0.5 dB above that SNR and the peak 0.3 dB
+below the SNR allowed at -1 dBFS. Each level is one record with its own
+seed, and the in-band power of one record of mostly 1/f noise scatters by
+about 0.3 dB with the seed (architecture, section 6).
+
+The peak SNDR row keeps 3.2 dB over its 88 dB limit at the slow corner. The
+stretch rows (94 dB of peak SNDR, 96 dB of dynamic range) are missed at every
+corner. The first record, which summed noise only from 1.5 kHz up, read 1.7
+to 2.4 dB higher at each corner (design failure notes, section 5.6).
 
 8 Out-of-band gain
 ==================

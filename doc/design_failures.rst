@@ -27,12 +27,13 @@ With a single-bit quantizer the scale of the loop filter drops out of the
 comparator's decision, so scaling the coefficients cannot change the measured
 gain, and only fc can. The two requirements cannot hold together for this
 loop. The design follows the iteration, and the in-band quantization noise at
--3 dBFS falls from -101.3 dBFS at the first pass to -104.6 dBFS
-(``python3 model/ntf.py``). ntf.py also prints at every step the
-out-of-band gain that the loop realises with its measured gain K,
-1/|1 + K·H(-1)|: 2.085 at the first pass and 1.927 at the end, and between
-1.92 and 2.09 at every step, so holding the design at 1.4 would not make the
-loop gentler. The conflict stays open on the pending list as unmet.
+-3 dBFS falls from -101.3 dBFS at the first pass to -104.6 dBFS on the
+first, undecimated record (``python3 model/ntf.py``), and the decimated
+record of section 5.6 reads -105.2 dBFS at the end. ntf.py also prints at
+every step the out-of-band gain that the loop realises with its measured
+gain K, 1/|1 + K·H(-1)|: 2.085 at the first pass and 1.927 at the end,
+and between 1.92 and 2.09 at every step, so holding the design at 1.4 would
+not make the loop gentler. The conflict stays open on the pending list as unmet.
 
 2 Circuits
 ==========
@@ -541,8 +542,9 @@ figure.
 The first measurement took the SNDR from 65536 undecimated bitstream samples
 with 187.5 Hz bins and a tone on bin 5 (937.5 Hz). It dropped bins 0 to 2 as
 DC and bins 3 to 7 as the tone, so noise was summed only from about 1.5 kHz
-to 24 kHz. That loses 7 of the 128 band bins of white noise and about 40 %
-of the in-band 1/f noise, which is the larger part of this design's noise.
+to 24 kHz. That loses 7 of the 128 band bins of white noise and about 60 %
+of the 1/f noise from 20 Hz to 24 kHz, which is the larger part of this
+design's noise.
 The test of the measurement took its expected value on the same bins, so it
 could not see the loss, and the .noise estimate integrated its 1/f part from
 187.5 Hz. The record is now the bitstream decimated by 64 with a sinc^3
@@ -551,7 +553,11 @@ divided out and its history taken from the lead-in. The tone sits on bin 341
 (999.0 Hz), and the band runs from bin 7 (20.5 Hz) to bin 8192 (24 kHz). The
 estimate is integrated over 20 Hz to 24 kHz. The tests take their expected
 values from the signal's own frequencies and amplitudes. On the deterministic
-1/f signal of the tests, the old band reads 4.1 dB low.
+1/f signal of the tests, the old band reads 4.1 dB low. On the decimated
+record the model's peak SNDR fell from 93.59 to 95.29 dB to 91.20 to
+93.05 dB, and its dynamic range from 95.15 to 96.58 dB to 92.90 to 94.89 dB
+(``signoff sim signoff/modulator.toml model --corner CORNER -j 1`` at every
+corner, model).
 
 The 1/f test first used one record of sines with random phases. Under a
 Hann window the sines of neighbouring bins beat, and one such record read
@@ -561,3 +567,21 @@ test now averages the noise power of four copies of the record, each shifted
 by a quarter record. The squared Hann windows of the four shifts sum to a
 constant, so the mean reads -0.015 dB for every phase set, the loss at the
 20 Hz edge.
+
+5.7 Model run time on the decimated record
+------------------------------------------
+
+The decimated record made each tone level 4,194,304 cycles long, 60 times
+the 69632 cycles of the first record, and the model bench took 80 to 115 s
+of CPU at the four corners, 35 s of it in the nine tone records. Each record
+took about 3.5 s in the model, about 0.3 s of it in one $fwrite a bit, and
+0.1 s to read and 0.3 s to decimate in Python. The testbench now writes 64
+bits a line, the decimator sums three rows of 64 inputs in polyphase form in
+place of two full-length convolutions, and the model is compiled at -O2 in
+place of Verilator's -Os. The bits, the parameter files, the spectra and
+every printed figure are unchanged at every corner. On one parameter file,
+the model's part of the run (builds, trim search, sweep and DC walks) fell
+from 59 to 64 s to 41 to 42 s of CPU, and the sweep from 35 s to 20 s. The
+whole run now takes 77 to 89 s at the four corners, where the ngspice decks
+of the block benches take 29 to 42 s and vary by several seconds from run to
+run on a loaded machine.

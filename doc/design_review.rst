@@ -409,15 +409,17 @@ figures from ``trim_logic`` and ``trim_flow``.
      - Figure
      - Status
    * - R3
-     - the model's SNDR comes from model/spectrum.py on 65536 samples of a
-       tone on bin 5 under a Hann window; peak SNDR 93.59 dB at the slow
-       corner, 93.76 dB at typical
-     - met, model; the stretch row misses at typical and slow
+     - the model's SNDR comes from model/spectrum.py on the bitstream
+       decimated by 64 with sinc^3 to 65536 samples, a tone on bin 341
+       (999.0 Hz) under a Hann window and noise from 20 Hz to 24 kHz; peak
+       SNDR 91.20 dB at the slow corner, 91.97 dB at typical (``signoff sim
+       signoff/modulator.toml model --corner CORNER -j 1``)
+     - met, model; both stretch rows miss at every corner
    * - R5
      - .noise of the sampling switches integrates to within 2 % of kT/C;
-       the in-band estimate is 11.6 to 14.5 uV with about 9.8 uV of 1/f
-       noise at typical, five times its share
-     - the 88 dB row holds with 5.6 dB; the noise budget is missed and
+       the in-band estimate from 20 Hz to 24 kHz is 12.9 to 16.3 uV with
+       11.8 uV of 1/f noise at typical, six times its share (same runs)
+     - the 88 dB row holds with 3.2 dB; the noise budget is missed and
        pending as stretch-noise
    * - R6, S1
      - trim_ctrl keeps a bit while the chopped difference exceeds 8184; the
