@@ -1,108 +1,109 @@
 clockgen_timing
 * ------------------------------------------------------------------------------
-* clockgen_timing.sp  clock phase gaps, windows and supply current
+* clockgen_timing.sp  clock phase gaps and windows on the real leaves
 * ------------------------------------------------------------------------------
+.include ../circuits/integrator1_leaf.spice
+.include ../circuits/integrator1.spice
+.include ../circuits/integrator2_leaf.spice
+.include ../circuits/integrator2.spice
+
+* Integrating and switched-capacitor nodes have no DC path, so the operating
+* point needs a shunt on every node, as in the integrator benches.
+.option rshunt=1e10
+
+* KLU solves the sparse matrix of the extracted leaf faster than the default
+* solver, and changes no tolerance.
+.option klu
 
 .param period = 81.3802083n
 .param delay  = 5n
+.param cycles = 1
 .param half   = {vdd/2}
 .param low    = {0.1*vdd}
 .param high   = {0.9*vdd}
-.param start  = {delay + 3*period}
-
-.include ../circuits/switches.spice
+.param start  = {delay + cycles*period}
 
 * ------------------------------------------------------------------------------
-* supplies and clock
+* supplies, references and inputs
 * ------------------------------------------------------------------------------
 
-vavdd avdd 0 {vdd}
-vavss avss 0 0
+* The clock generator has a supply of its own, so that clock_current_ua holds
+* the phase drivers and the line loads they charge, and no other block.
+vavdd  avdd  0 {vdd}
+vclkdd clkdd 0 {vdd}
+vdvdd  dvdd  0 {dvdd}
 
-vclk  clksrc 0 pulse(0 {vdd} {delay} 1n 1n {period/2 - 1n} {period})
-rclk  clksrc clk 50
+vrefp_src vrefp_s 0 2.0
+vrefn_src vrefn_s 0 1.0
+vcm_src   vcm_s   0 1.5
+rrefp vrefp_s vrefp 10
+rrefn vrefn_s vrefn 10
+rcm   vcm_s   vcm   10
+cdrefp vrefp 0 1n
+cdrefn vrefn 0 1n
+cdcm   vcm   0 1n
+
+* 0 Vref differential through 600 ohm per side
+vinp_src inp_s 0 1.5
+vinn_src inn_s 0 1.5
+rinp inp_s inp 600
+rinn inn_s inn 600
+
+vclk clk_s 0 pulse(0 {vdd} {delay} 1n 1n {period/2 - 1n} {period})
+rclk clk_s clk 50
+
+* trim code 16 and chop low, on the logic supply
+vtrim4 trim4 0 {dvdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vchop  chop  0 0
 
 * ------------------------------------------------------------------------------
-* device under test
+* modulator blocks, connected as in circuits/modulator.spice
 * ------------------------------------------------------------------------------
 
-xdut avdd avss clk p1 p1b p1d p1db p2 p2b p2d p2db clockgen
+* Every block that modulator.spice hangs on the phases is here with the same
+* nets, and the loop is closed, so the phases carry every gate and wire that
+* they carry in the modulator. tests/test_clockgen_loads.py holds the two
+* netlists equal.
+xbias  avdd 0 ib1n ib1p ib2n ib2p bias
+xclock clkdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clockgen
 
-* ------------------------------------------------------------------------------
-* clock line loads
-* ------------------------------------------------------------------------------
+xint1 avdd 0 inp inn vrefp vrefn vcm x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db d db
++ t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b ch chb ib1n ib1p integrator1
+xint2 avdd 0 x1p x1n vrefp vrefn vcm x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db d db
++ ib2n ib2p integrator2
 
-* Switch gates as counted in both integrators, with the channels at vcm.
-vcm vcm 0 1.5
+xcomp avdd 0 x2p x2n p1 p1b p2 p2b d db comparator
 
-* sampling and dump tgates
-xs1a vcm vcm p1d p1db avdd avss tgate
-xs1b vcm vcm p1d p1db avdd avss tgate
-xs1c vcm vcm p1d p1db avdd avss tgate
-xs1d vcm vcm p1d p1db avdd avss tgate
-xs2a vcm vcm p2d p2db avdd avss tgate
-xs2b vcm vcm p2d p2db avdd avss tgate
-xs2c vcm vcm p2d p2db avdd avss tgate
+xshift avdd 0 dvdd 0 d p2 bitstream bit_clk trim4 trim3 trim2 trim1 trim0 chop
++ t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b ch chb levelshift
 
-* reference bottom-plate switches
-xr1a vcm vcm p1d  avss nswitch
-xr1b vcm vcm p1d  avss nswitch
-xr1c vcm vcm p1db avdd pswitch
-xr1d vcm vcm p1db avdd pswitch
-xr2a vcm vcm p2d  avss nswitch
-xr2b vcm vcm p2d  avss nswitch
-xr2c vcm vcm p2db avdd pswitch
-xr2d vcm vcm p2db avdd pswitch
+* estimated wire loads of modulator.spice
+cwx2p  x2p  0 20f
+cwx2n  x2n  0 20f
+cwd    d    0 40f
+cwdb   db   0 40f
+cwp1   p1   0 60f
+cwp1b  p1b  0 60f
+cwp1d  p1d  0 60f
+cwp1db p1db 0 60f
+cwp2   p2   0 60f
+cwp2b  p2b  0 60f
+cwp2d  p2d  0 60f
+cwp2db p2db 0 60f
 
-* top-plate switches
-xt1a vcm vcm p1 avss nswitch
-xt1b vcm vcm p1 avss nswitch
-xt1c vcm vcm p1 avss nswitch
-xt1d vcm vcm p1 avss nswitch
-xt1e vcm vcm p1 avss nswitch
-xt1f vcm vcm p1 avss nswitch
-xt1g vcm vcm p1 avss nswitch
-xt1h vcm vcm p1 avss nswitch
-xt2a vcm vcm p2 avss nswitch
-xt2b vcm vcm p2 avss nswitch
-xt2c vcm vcm p2 avss nswitch
-xt2d vcm vcm p2 avss nswitch
+* output loads of the logic that follows
+cbit  bitstream 0 20f
+cbclk bit_clk   0 20f
 
-* trim branch resets
-xm1a vcm vcm p1 avss nswitch_small
-xm1b vcm vcm p1 avss nswitch_small
-xm1c vcm vcm p1 avss nswitch_small
-xm1d vcm vcm p1 avss nswitch_small
-xm1e vcm vcm p1 avss nswitch_small
-xm1f vcm vcm p1 avss nswitch_small
-xm1g vcm vcm p1 avss nswitch_small
-xm1h vcm vcm p1 avss nswitch_small
-xm1i vcm vcm p1 avss nswitch_small
-xm1j vcm vcm p1 avss nswitch_small
-
-* DAC steering gates
-xg2a p2b avss gda avdd avss nor2_hv
-xg2b p2b avss gdb avdd avss nor2_hv
-xg2c p2b avss gdc avdd avss nor2_hv
-xg2d p2b avss gdd avdd avss nor2_hv
-
-* CMFB switches of both OTAs and the comparator clock gates, estimated
-cg1   p1   0 10f
-cg1b  p1b  0 5f
-cg2   p2   0 8f
-cg2b  p2b  0 7f
-
-* wires, estimated as in the modulator top level
-cw1   p1   0 60f
-cw1b  p1b  0 60f
-cw1d  p1d  0 60f
-cw1db p1db 0 60f
-cw2   p2   0 60f
-cw2b  p2b  0 60f
-cw2d  p2d  0 60f
-cw2db p2db 0 60f
+.ic v(x1p)=1.5 v(x1n)=1.5 v(xint1.sump)=1.5 v(xint1.sumn)=1.5
+.ic v(x2p)=1.5 v(x2n)=1.5 v(xint2.sump)=1.5 v(xint2.sumn)=1.5
 
 .tran 0.2n {start + 1.2*period}
+.save v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(vclkdd)
 
 * ------------------------------------------------------------------------------
 * measurements
@@ -159,8 +160,8 @@ cw2db p2db 0 60f
 .meas tran edge_p2 param='max(max(max(r_p2, f_p2), max(r_p2b, f_p2b)), max(max(r_p2d, f_p2d), max(r_p2db, f_p2db)))'
 .meas tran edge_max_ns param='1e9*max(edge_p1, edge_p2)'
 
-* supply current over one whole period, loads included
-.meas tran i_avdd avg i(vavdd) from={start} to={start + period}
-.meas tran clock_current_ua param='-1e6*i_avdd'
+* clock generator supply current over one whole period, loads included
+.meas tran i_clkdd avg i(vclkdd) from={start} to={start + period}
+.meas tran clock_current_ua param='-1e6*i_clkdd'
 
 .end

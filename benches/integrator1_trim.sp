@@ -1,6 +1,6 @@
 integrator1_trim
 * ------------------------------------------------------------------------------
-* integrator1_trim.sp  input and reference gains against trim and chop
+* integrator1_trim.sp  input gain, offset and trim steps against chop
 * ------------------------------------------------------------------------------
 
 .include ../circuits/integrator1_leaf.spice
@@ -189,8 +189,16 @@ xint2 avdd 0 x1p x1n vrefp vrefn vcm x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db d d
 .meas tran ref_x16 param='(2*x41 - x40 - x42)/(2*vref)'
 
 * input gain relative to the reference path at code 16 (Cin/Cref)
+* Each reading holds the input-referred offset over vin as well. Chop high
+* turns the input's sign and leaves the offset's, so half the difference of
+* the two readings is the gain and half their sum is the offset.
 .meas tran input_gain_chop_low  param='in_c16/ref_c16'
 .meas tran input_gain_chop_high param='in_x16/ref_x16'
+.meas tran input_gain_code16    param='(input_gain_chop_low - input_gain_chop_high)/2'
+
+* input-referred offset, positive when x1 integrates as if inp - inn were
+* higher by that much with chop low
+.meas tran input_offset_mv param='1e3*vin*(input_gain_chop_low + input_gain_chop_high)/(input_gain_chop_low - input_gain_chop_high)'
 
 * reference gain change per code step, in percent, against code 0
 .meas tran trim_step_pct_code16 param='100*(ref_c16/ref_c0 - 1)/16'
