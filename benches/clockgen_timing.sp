@@ -15,9 +15,11 @@ clockgen_timing
 * solver, and changes no tolerance.
 .option klu
 
+* The first 12 cycles let the common-mode loops of both integrators settle.
+* Measured after one cycle, the gaps read up to 0.06 ns short at typical.
 .param period = 81.3802083n
 .param delay  = 5n
-.param cycles = 1
+.param cycles = 12
 .param half   = {vdd/2}
 .param low    = {0.1*vdd}
 .param high   = {0.9*vdd}

@@ -97,7 +97,7 @@ rinn inn_s inn 600
 * so the step starts near -0.3 V and ends near +0.3 V, in the middle of the
 * swing. The first cycles run while the common-mode loops recover and lose a
 * little of their steps, so the start (x1_start) lies between -0.30 V and
-* -0.21 V across the corners.
+* -0.19 V across the corners.
 vd_src  d_s  0 pwl(0 {vdd}
 + {delay + 3*period + 10n} {vdd} {delay + 3*period + 11n} 0
 + {delay + 4*period + 10n} 0 {delay + 4*period + 11n} {vdd}
@@ -147,8 +147,14 @@ if p2_fall < window_end
 end
 meas tran x1_clocked find x1 at=$&window_end
 let window_ns = (window_end - p2d_rise)*1e9
-set x1_clocked = $&x1_clocked
 set window_ns = $&window_ns
+
+* A value crosses the reset as a string of six digits, which would leave x1
+* to the nearest microvolt, so it goes across in millivolts and the rest.
+let x1_clocked_mv = floor(x1_clocked*1e3)
+let x1_clocked_rest_uv = (x1_clocked*1e3 - x1_clocked_mv)*1e3
+set x1_clocked_mv = $&x1_clocked_mv
+set x1_clocked_rest_uv = $&x1_clocked_rest_uv
 
 * same start, with phase 2 of the step cycle stretched to 170 ns
 alterparam phase2 = 170n
@@ -164,7 +170,8 @@ meas tran x1_start find x1 at=$&start_at
 meas tran x1_settled find x1 at=$&settled_at
 
 let step_v = x1_settled - x1_start
-let settle_error_uv = abs($x1_clocked - x1_settled)*1e6
+let x1_clocked = $x1_clocked_mv*1e-3 + $x1_clocked_rest_uv*1e-6
+let settle_error_uv = abs(x1_clocked - x1_settled)*1e6
 echo "step_v = $&step_v"
 echo "window_ns = $window_ns"
 echo "settle_error_uv = $&settle_error_uv"
