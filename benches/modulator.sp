@@ -71,12 +71,14 @@ cbclk bit_clk   0 20f
 * run options
 * KLU is set here alone, because it breaks .noise in the benches that keep the
 * configuration's options. The figure is a count, so the tolerance is the
-* loosest at which every corner and mismatch run completes: reltol 2.5e-4
-* through the supply ramp, where 5e-4 stopped the cold corner, and 5e-4 from
-* 1.8 us on. Looser runs stop when PSP103 returns a NaN for a Newton iterate
-* far from the solution (design failure notes, section 3.3).
+* loosest at which every corner and mismatch run completes with the counts of
+* a run at reltol 2.5e-4 throughout: reltol 2.5e-4 through the supply ramp,
+* where 5e-4 stopped the cold corner (design failure notes, section 3.3), and
+* from 1.8 us on reltol 7e-4 with trtol 14 in place of ngspice's 7, which lets
+* each step grow where the truncation error is small. reltol 1e-3 stopped the
+* run at 0.7 Vref with 'Timestep too small' (design failure notes, section 3.14).
 .param ramp_reltol=2.5e-4
-.param clocked_reltol=5e-4
+.param clocked_reltol=7e-4
 .param settled_time=1.8u
 .csparam clocked_reltol={clocked_reltol}
 .csparam settled_time={settled_time}
@@ -90,7 +92,7 @@ set wr_singlescale
 stop when time > $&settled_time
 run
 delete all
-option reltol=$&clocked_reltol
+option reltol=$&clocked_reltol trtol=14
 resume
 meas tran avdd_current avg i(vavdd) from=$&window_start to=$&window_stop
 meas tran x1p_mean avg v(xdut.x1p) from=$&window_start to=$&window_stop

@@ -273,6 +273,24 @@ hold_ns by the level shifter's testbench (``signoff sim
 signoff/modulator.toml levelshift_check`` at each corner, schematic). No
 row holds them.
 
+The largest sine that leaves both integrators inside their swing is -2 dBFS,
+0.79 Vref peak differential, at every corner. At -1 dBFS, the top of the
+amplitude sweep, an integrator state sits at its clip level on 25 to 1076 of
+the 65536 recorded cycles (1076 at slow, 129 at typical, 47 at cold and 25 at
+fast), and the peak SNDR of section 4 is read there. The SNDR at -2 dBFS is
+90.47 dB at slow, 91.18 dB at typical, 91.67 dB at fast and 92.30 dB at cold.
+The figures are largest_sine_dbfs, sweep_top_clipped_cycles and
+largest_sine_sndr_db, which ``signoff sim signoff/modulator.toml model
+--corner CORNER`` prints beside the SNDR (model); no row holds them.
+
+A DC input beyond the stable range overloads the loop. After 1000 cycles at
++1.0 or -1.0 Vref, an input back at +0.5 or -0.5 Vref counts every 256-bit
+density within 0.01 of its ideal from the first cycle on, at every corner
+(the project row overload_recovery, at most 64 cycles, model). During the
+overload the density is 0.998 to 0.999 of ones, or 0.001, as the integrators
+clip. No circuit detects the overload, so a codec that must know of it counts
+runs of ones or zeros in its decimator.
+
 4 Results
 =========
 
@@ -402,9 +420,15 @@ step. Code 16 is nominal, and codes 0 and 31 move Cref by -3.04 % and
 +2.85 %. A higher code adds Cref and so lowers the gain. A tester runs the
 search below once for each part, with rst_n released and the clock running.
 
-1. Apply +0.5 Vref differential at the input (inp at 1.75 V and inn at
-   1.25 V about the 1.5 V common mode) through the 600 ohm source, and hold
-   it until the search ends.
+1. Apply half of the part's own reference, (vrefp - vrefn)/2, as a
+   differential DC input about vcm through the 600 ohm source (inp at 1.75 V
+   and inn at 1.25 V about the 1.5 V common mode for the nominal 1.0 V
+   reference), and hold it until the search ends. The search sets the gain
+   against Vin/Vref, so an input set in volts apart from the part's
+   reference would fold the reference's own error into the code: a
+   reference 1 % high with a fixed 0.5 V input moves the code by about five
+   steps. The tester therefore derives the input from the same vrefp and
+   vrefn that the part sees, with a divider or by measuring both first.
 2. Raise trim_start and hold it high for at least two clock cycles. Only a
    rising edge starts the search, and trim_start held high through reset
    starts nothing, so it must be low for at least four clock cycles after

@@ -359,6 +359,46 @@ because the netlist it names is made from the extraction that was to be
 written. The netlist's path is now a variable of that configuration, and
 ``make extract`` sets it empty while Magic writes the extraction.
 
+3.14 Cost of a modulator run
+----------------------------
+
+Once every corner and input ran on transistors once, the whole of CI still
+needed about 9 CPU minutes a modulator run, against 12.6 at typical for the
+deck at reltol 2.5e-4 to 1.8 us and 5e-4 after it. Each change below leaves
+the circuit, the stimulus and the counting window as they were, and was
+judged against a reference run of the same deck at reltol 2.5e-4 throughout
+at all 14 points (typical at 0, 0.5 and 0.7 Vref, slow, fast and cold at 0
+and 0.5 Vref, and 5 mismatch samples at typical and 0 Vref), whose counts of
+ones are 128 at 0 Vref, 192 at 0.5 Vref and 218 at 0.7 Vref. Each point was
+one ``signoff sim signoff/modulator.toml modulator --corner C --at vin=V``
+(``--samples 5`` for the samples) on the extracted first integrator. The
+CPU times are those of each ngspice process, read with ps at its end, with
+6 to 14 runs side by side on 8 cores, so they compare only within the same
+load.
+
+1. trtol 14 in place of 7 after 1.8 us, reltol as committed. Each of the 11
+   runs that ended counted as the reference: typical at 0, 0.5 and 0.7 Vref,
+   slow at 0 and 0.5 Vref, fast at 0 Vref and the 5 samples. Beside the
+   reference at typical and 0 Vref it took 7.1 minutes against 11.5, and
+   with 12 runs side by side 9.9 to 10.5 minutes. Its runs at fast 0.5 Vref
+   and at cold were stopped once the third attempt had covered them.
+2. reltol 1e-3 with trtol 14 after 1.8 us. The runs that ended took 4.0 to
+   5.3 minutes and counted as the reference, but the run at typical and
+   0.7 Vref stopped with 'Timestep too small' at 15.84 us, so the change
+   fails the rule that every run completes.
+3. reltol 7e-4 with trtol 14 after 1.8 us. All 14 runs completed and each
+   counted as the reference. With 3 runs beside 9 of the first attempt they
+   took 7.6 to 7.8 minutes against about 10 for the first attempt, and with
+   14 runs side by side 9.1 to 9.7 minutes. Kept in ``benches/modulator.sp``.
+
+The run folders of the reference at typical, slow and cold and at fast 0
+Vref, and of the first two attempts at their first points, were lost with the machine
+of an earlier session, and their counts and times are those noted then; the
+reference at fast 0.5 Vref and in the 5 samples, the first attempt at its
+other points and the whole third attempt were run again here. The cost of
+the whole of CI with the kept option is in the README, and stands on the
+pending list while it misses its target.
+
 4 Layout
 ========
 

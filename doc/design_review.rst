@@ -449,3 +449,134 @@ figures from ``trim_logic`` and ``trim_flow``.
        model_agreement, about 16.5 minutes of wall time each at typical
      - the 60-minute budget met; the 30-minute aim missed and pending as
        modulator-runtime
+
+
+8 Findings on the design as built
+=================================
+
+The design as built was read as a whole after the model, the trim logic and
+the drawn first integrator were in, and the revised plan was read again after
+it. The table gives each finding with the test or run that shows it and its
+status after the honest-noise step. The modulator figures come from the CI run
+of ``make test`` on a clean clone, the model figures from ``signoff sim
+signoff/modulator.toml model --corner CORNER -j 1``, and the block figures
+from ``signoff sim signoff/modulator.toml BENCH`` at each corner, all on the
+merged netlist of the extracted first integrator. R26, R28 and R29 belong to
+the quieter first OTA, which is the next step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R18
+     - The SNDR was summed on 65536 undecimated samples with 187.5 Hz bins
+       and left the band below about 1.5 kHz out of the noise, where most
+       of this design's 1/f noise lies.
+     - serious
+     - The bitstream is decimated by 64 with sinc^3 (droop divided out), the
+       tone sits on bin 341 (999.0 Hz) and the noise is summed from 20.5 Hz
+       to 24 kHz; the .noise estimate is integrated over the same band
+       (design failure notes, section 5.6).
+     - tests/test_spectrum.py (white noise, deterministic 1/f signal, each
+       within 0.2 dB); peak_sndr and dynamic_range at every corner
+     - met: peak SNDR 91.20 dB at slow, 91.97 dB at typical (model); the
+       stretch rows miss at every corner and stand pending as stretch-noise
+   * - R19
+     - First-integrator settling was held at the slow corner alone, while
+       the bias is lowest at cold.
+     - serious
+     - The project row integrator1_settling_corners holds integrator1_step
+       at 100 uV at every corner.
+     - integrator1_step at every corner, extracted
+     - met: 1.5 uV at typical, 75.9 uV at slow, 3.8 uV at fast and 95.0 uV at cold (``signoff sim signoff/modulator.toml integrator1_step --corner typical,slow,fast,cold``, extracted)
+   * - R20
+     - The clock generator's bench loaded its lines with hand-placed
+       switches that missed gates of today's leaves.
+     - serious
+     - clockgen_timing drives the real leaves (the extracted first
+       integrator, integrator2_leaf and the comparator) with static inputs;
+       the model's settling window is read from it.
+     - clockgen_timing at every corner; tests/test_clockgen_loads.py
+     - met on the real loads after 12 settling cycles: gaps 1.33 ns (fast) to 2.49 ns (slow), windows at least 35.92 ns (slow) (``signoff sim signoff/modulator.toml clockgen_timing`` at every corner)
+   * - R21
+     - The trim bench's input gain held the OTA offset over the input.
+     - moderate
+     - integrator1_trim prints the code-16 gain as half the difference of
+       its chop-low and chop-high readings, and the input-referred offset
+       apart; each has its own rows.
+     - integrator1_trim at every corner and in 5 samples
+     - built; the code-16 gain reads 1.0012 at typical, 1.0013 at slow, 1.0007 at fast and 1.0017 at cold, and 0.9998 to 1.0029 in 5 samples, so input_gain_code16 (0.1 %, architecture section 5) misses at three corners and stands pending; the offset reads -0.71 to -0.81 mV at the corners and -1.43 to +1.16 mV in the samples, inside +-7.8 mV (``signoff sim signoff/modulator.toml integrator1_trim`` at every corner, extracted)
+   * - R22
+     - The model never met a real comparator or OTA offset.
+     - moderate
+     - max_stable_input is searched again with both offsets at plus and
+       minus 3 sigma of their 30-sample records.
+     - the project row stable_input_offsets, model, every corner
+     - met: 0.82 Vref at slow, 0.84 to 0.87 at the other corners, with the comparator at +-42.5 mV and ota1 at +-5.46 mV (model); ota1's sigma is 1.82 mV at typical and 1.61 mV at cold over 30 samples (``make ota1-offset``, schematic)
+   * - R23
+     - The density rows passed any working second-order loop, right model
+       or wrong.
+     - moderate
+     - The modulator bench compares the rms of x1 and x2 over the counted
+       bits, model against transistors, read late in phase 1 (design
+       failure notes, section 3.11).
+     - the project rows model_x1_rms (3 %) and model_x2_rms (10 %) at
+       0.5 Vref, every corner
+     - R23_STATUS
+   * - R24
+     - The trim input and the largest sine were not stated, and no overload
+       behaviour was given.
+     - moderate
+     - The datasheet gives the trim input as a share of the part's own
+       reference, the largest sine and the recovery after overload.
+     - the project row overload_recovery, model, every corner; the
+       datasheet
+     - met: 0 cycles at every corner (model); the largest unclipped sine is -2 dBFS (datasheet, section 3) and the trim input is half the part's own reference (datasheet, section 6.1)
+   * - R25, R27
+     - CI simulated each corner and input on transistors twice and took 350
+       CPU minutes, past what a machine with 2 cores finishes in 120
+       minutes.
+     - serious
+     - The modulator bench simulates the deck once and the model after it
+       on the same stimulus; the run's solver options after the ramp were
+       cut where the counts stay those of a run at reltol 2.5e-4 throughout
+       (design failure notes, section 3.14); .ci/run prints its CPU time.
+     - the CPU and wall time that .ci/run prints
+     - R25_STATUS
+   * - R26
+     - The noise budget could not close with ota1's measured thermal
+       noise.
+     - serious
+     - A quieter first OTA, with its budget rebuilt from the measured terms.
+     - the datasheet's noise table at every corner, and the model rows
+     - the quieter first OTA, next step
+   * - R28
+     - A chopper at the pair's gates would cost the locked phase margin.
+     - serious
+     - A chopper only if flicker stays above its share, under the limits of
+       architecture section 10.
+     - ota1_loop at every corner with the chopper static in each state
+     - the quieter first OTA, next step
+   * - R29
+     - A ratio test on single samples cannot prove a chopper, and a
+       one-cycle trim reading doubles a chopped offset.
+     - serious
+     - A proof on the rms over 5 samples, and trim readings over even
+       cycle counts, if a chopper is built.
+     - the project row on the rms ratio
+     - the quieter first OTA, next step
+   * - R30
+     - Random 1/f noise scatters by 0.3 dB over seeds, so a 0.2 dB test of
+       it passes only on a chosen seed.
+     - serious
+     - The 1/f test uses a sine on every band bin with amplitude in
+       proportion to f^-1/2 and fixed phases, averaged over four shifted
+       copies (design failure notes, section 5.6).
+     - tests/test_spectrum.py
+     - met, within 0.2 dB; the old band reads 4.1 dB low on it

@@ -411,11 +411,50 @@ The kit's threshold mismatch of the sg13_hv_nmos input pair (2 um by
 typical. The hysteresis is below 0.06 mV in every sample except cold sample
 15, which reads 0.164 mV.
 
-4 Runs
+4 First OTA input offset
+========================
+
+``benches/ota1_offset.sp`` holds the schematic of the first integrator's leaf
+(``circuits/integrator1_leaf.spice``) with the bias in phase 2, trim code 16
+and chop low, and ties each output to the summing node it integrates onto, so
+that ota1 holds its own input at its offset. A DC operating point gives
+offset_mv, ota1's inp - inn at balance. The clocked CMFB has no DC path with
+static phases, so a servo holds its node where the sampling capacitors would
+leave it, as in ota1_loop. The bench has no row; the model's offset walks
+take 3 sigma of the larger of the two records (``records/offset_sigmas.py``,
+which writes ``model/offset_sigmas.txt`` with the comparator's sigmas of
+section 3.2 beside them).
+
+The table gives the statistics of offset_mv over 30 fixed-seed samples from
+the runs of ``make ota1-offset`` (out folders
+``build/runs/records_ota1_offset`` at typical and
+``build/runs/records_ota1_offset_cold`` at cold), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Samples, lowest to highest (mV)
+   * - typical
+     - 0.185
+     - 1.821
+     - -3.16 to 3.67
+   * - cold
+     - 0.190
+     - 1.609
+     - -2.76 to 3.44
+
+Three sigma is 5.46 mV at typical. The first integrator's own offset on the
+extraction, read by integrator1_trim from its two chop states, is -0.76 mV at
+typical without mismatch and -1.43 to +1.16 mV in its 5 samples.
+
+5 Runs
 ======
 
-The records are repeated with two make targets, which are not part of
-``make test``. Both use two cores and fixed seeds, and each run empties its
+The records are repeated with three make targets, which are not part of
+``make test``. Each uses two cores and fixed seeds, and each run empties its
 out folder first.
 
 .. list-table::
@@ -431,6 +470,9 @@ out folder first.
    * - ``make comparator-offset``
      - comparator_offset with 30 samples at typical, then at cold
      - ``build/runs/records_offset``, ``build/runs/records_offset_cold``
+   * - ``make ota1-offset``
+     - ota1_offset with 30 samples at typical, then at cold
+     - ``build/runs/records_ota1_offset``, ``build/runs/records_ota1_offset_cold``
 
 Each out folder holds ``spec/table.md`` and ``spec/values.csv`` with every
 figure above, and the deck and log of each run.
