@@ -34,7 +34,9 @@ def cpu_minutes():
 
 # ---------------------------------------------------------------- transistors
 def transistor_run(bench, vin, dvdd):
-    log = bench.simulate("modulator", DECK, {"vin": vin})
+    # The deck ramps its supplies from 0, so at the cold corner its op at t = 0
+    # is found by ngspice's transient op after gmin and source stepping fail.
+    log = bench.simulate("modulator", DECK, {"vin": vin}, op_rescue=True)
     figures = block_benches.printed_values(log, TRANSISTOR_FIGURES)
     counted, window = density.run_figures(bench.folder, vin, dvdd)
     figures.update(counted)

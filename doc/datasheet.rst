@@ -330,18 +330,16 @@ entry of ``signoff/pending``.
 
 The table below is generated from the run folders that ``make test`` left
 after ``signoff run`` on both configurations in the clean-clone CI run of
-ec60cdb, with this command::
+c3e069d, with this command::
 
     python3 doc/datasheet_table.py \
         --config signoff/modulator.toml build/signoff/modulator \
         --config signoff/integrator1.toml build/signoff/integrator1
 
-That CI run measured the model's SNDR on the first record, which left out
-the noise below 1.5 kHz (design failure notes, section 5.6). The rows
-peak_sndr, peak_sndr_stretch and dynamic_range_stretch of the table are
-therefore 1.7 to 2.4 dB above the model's figures on the decimated record,
-which section 7 gives at every corner. The table takes the new figures when
-it is next generated from a CI run.
+signoff labels every figure of the modulator configuration "schematic",
+although each bench there simulates the merged netlist of the extracted
+first integrator with the schematics of the other blocks; the source column
+gives what was simulated.
 
 .. include:: datasheet_results.rst
 

@@ -399,6 +399,23 @@ other points and the whole third attempt were run again here. The cost of
 the whole of CI with the kept option is in the README, and stands on the
 pending list while it misses its target.
 
+3.15 The modulator command bench at the cold corner
+---------------------------------------------------
+
+In the first CI run of the modulator command bench, both runs at the cold
+corner simulated to the end and counted 128 and 192 ones, as the reference
+does, but the bench took them for failures and printed no figure. Their logs
+hold 'singular matrix' warnings from the operating point at t = 0, where the
+supplies of the deck are still at 0 and leave a node of the extracted leaf,
+xdut.xint1.xleaf.ma2, without a DC path: gmin and source stepping both fail
+there, and ngspice then finds the op with a transient of its own ('Transient
+op finished successfully'). The block benches of the model count any
+'singular' line as a failure, and the command bench used the same check. The
+modulator deck now passes ``op_rescue`` (model/parameters.py, log_problems),
+under which the stepping warnings ahead of a transient op that ended well do
+not count, while any such warning after it, or any other error, still voids
+the run (tests/test_ngspice_log.py). The block benches keep the strict check.
+
 4 Layout
 ========
 

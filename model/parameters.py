@@ -97,6 +97,30 @@ def compose(body_path, header_path, netlist_path, netlist_cells, parameters=None
 
 # ---------------------------------------------------------------- simulation
 LOG_ERROR = re.compile(r"error|aborted|timestep too small|singular|fatal|cannot|can't|unable", re.I)
+# ngspice's last resort for an operating point that gmin and source stepping
+# miss: the supplies of a deck that ramps them from 0 leave nodes without a DC
+# path at t = 0, and the op is then found by a transient of its own.
+OP_RESCUED = "Note: Transient op finished successfully"
+OP_STEPPING = re.compile(r"singular matrix|gmin stepping failed|source stepping failed", re.I)
+
+
+def log_problems(text, op_rescue=False):
+    """The lines of an ngspice log that void its run.
+
+    With op_rescue, the warnings of gmin and source stepping ahead of a
+    transient op that ended well do not count, as for a deck that ramps its
+    supplies from 0. Any such warning after it still does.
+    """
+    lines = text.splitlines()
+    rescued_at = next((number for number, line in enumerate(lines) if OP_RESCUED in line), None)
+    problems = []
+    for number, line in enumerate(lines):
+        if not LOG_ERROR.search(line):
+            continue
+        if op_rescue and rescued_at is not None and number < rescued_at and OP_STEPPING.search(line):
+            continue
+        problems.append(line.strip())
+    return problems
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s|$)")
 
 
@@ -122,8 +146,8 @@ class Bench:
         self.temperature = header_temperature(self.header)
         self.runs = 0
 
-    def simulate(self, name, body_path, parameters=None):
-        """Run one composed deck with ngspice in batch and return its log."""
+    def simulate(self, name, body_path, parameters=None, op_rescue=False):
+        """Run one composed deck with ngspice in batch and return its log (op_rescue: see log_problems)."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(compose(body_path, self.header_path, self.netlist_path, self.cells, parameters))
@@ -136,7 +160,7 @@ class Bench:
                                     stderr=subprocess.STDOUT, env=self.environment)
         self.runs += 1
         text = log.read_text()
-        problems = [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
+        problems = log_problems(text, op_rescue)
         if result.returncode != 0 or problems:
             shown = "; ".join(problems[:3]) or f"exit code {result.returncode}"
             raise MeasureError(f"ngspice failed on {deck.name}: {shown} (see {log})")
