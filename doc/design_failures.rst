@@ -678,3 +678,14 @@ from 59 to 64 s to 41 to 42 s of CPU, and the sweep from 35 s to 20 s. The
 whole run now takes 77 to 89 s at the four corners, where the ngspice decks
 of the block benches take 29 to 42 s and vary by several seconds from run to
 run on a loaded machine.
+
+5.8 The largest sine on a loop that always clips
+------------------------------------------------
+
+The model bench's largest unclipped sine refused a sweep whose smallest tone,
+-80 dBFS, already clipped, and with it the whole run. In the first CI run
+with it, the planted fault that draws ota2's cascode bias diode 4 um wide
+made the model clip at every level at the slow corner, so the bench printed
+no peak SNDR there and the fault was not caught on peak_sndr. A loop that
+clips at its smallest tone now prints that it has no largest sine, and its
+SNDR figures stand for the rows to judge (model/model_bench.py).

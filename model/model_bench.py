@@ -203,7 +203,9 @@ def main():
     code = trim_search(trim, parameters, folder)
     levels, sndrs, records, clipped = sweep(loop, parameters, folder, code, 100 * seed)
     peak, peak_level = figures.peak_sndr(levels, sndrs)
-    sine_level = figures.largest_unclipped_level(levels, clipped)
+    # A loop that clips even at the sweep's smallest tone has no largest sine,
+    # and its SNDR figures still print, so that a row on them judges it.
+    sine_level = figures.largest_unclipped_level(levels, clipped) if not clipped[0] else None
     dynamic = figures.dynamic_range(levels, sndrs)
     write_sweep(folder, levels, sndrs, records[levels.index(peak_level)])
 
@@ -222,9 +224,12 @@ def main():
     print(f"dynamic_range_db = {dynamic:.2f}")
     print(f"sweep_top_dbfs = {levels[-1]:.1f}")
     print(f"sweep_top_clipped_cycles = {clipped[-1]}")
-    print(f"largest_sine_dbfs = {sine_level:.1f}")
-    print(f"largest_sine_vref = {10 ** (sine_level / 20):.3f}")
-    print(f"largest_sine_sndr_db = {sndrs[levels.index(sine_level)]:.2f}")
+    if sine_level is None:
+        print(f"# every tone of the sweep clipped, down to {levels[0]:.1f} dBFS: no largest sine")
+    else:
+        print(f"largest_sine_dbfs = {sine_level:.1f}")
+        print(f"largest_sine_vref = {10 ** (sine_level / 20):.3f}")
+        print(f"largest_sine_sndr_db = {sndrs[levels.index(sine_level)]:.2f}")
     print(f"max_stable_positive = {figures.last_pass_before_failure(*positive):.2f}")
     print(f"max_stable_negative = {figures.last_pass_before_failure(*negative):.2f}")
     print(f"max_stable_input = {stable:.2f}")
