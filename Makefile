@@ -18,7 +18,7 @@ all: modulator
 modulator: extract
 	@echo "modulator: three transistor runs of 288 clock cycles at the $(CORNER) corner, at 0, 0.5 and 0.7 Vref,"
 	@echo "each followed by the model's block benches and the model on the same stimulus."
-	@echo "They take about 12 minutes side by side on three cores, and print nothing until all three end."
+	@echo "They take about 10 minutes side by side on three cores, and print nothing until all three end."
 	$(SIGNOFF) sim signoff/modulator.toml modulator --corner $(CORNER) --samples 0
 
 # real-number model at one corner, its parameters from that corner's block benches

@@ -330,7 +330,7 @@ entry of ``signoff/pending``.
 
 The table below is generated from the run folders that ``make test`` left
 after ``signoff run`` on both configurations in the clean-clone CI run of
-c3e069d, with this command::
+bd37b8c, with this command::
 
     python3 doc/datasheet_table.py \
         --config signoff/modulator.toml build/signoff/modulator \
@@ -467,10 +467,15 @@ parts from -3 % to +3 % (model_trim, model with the capacitances of the
 extracted first integrator, ``signoff sim signoff/modulator.toml model_trim``
 at each corner). The same bench reads the extracted Cref/Cin ratio at code
 16 (ratio_code16) as 1.0005 at typical, 0.9999 at slow and cold and 1.0012
-at fast. It must be within 0.1 % of 1, because any offset there is taken
-from the ±3 % range, and the fast corner misses by 0.02 %, since the wiring
-between the plates stays while the MIM area term follows the capacitor
-corner. That miss is listed in ``signoff/pending``. The steps of each trim bit on the
+at fast. On transistors, integrator1_trim reads the code-16 gain, half the
+difference of its chop-low and chop-high readings, as 1.0012 at typical,
+1.0013 at slow, 1.0007 at fast and 1.0017 at cold, and the input-referred
+offset apart, -0.71 to -0.81 mV (extracted first integrator, the CI run of
+section 4). The gain must be within 0.1 % of 1 (the project row
+input_gain_code16), because any error there is taken from the ±3 % range;
+it misses at typical, slow and cold, about 0.07 % at typical comes from the
+circuit around the array and is not traced, and the row is listed in
+``signoff/pending``. The steps of each trim bit on the
 extracted first integrator are the trim_step rows of section 4.
 
 7 Noise estimate
@@ -580,9 +585,9 @@ of ota1 as large as its input pair, and it is the larger part of the noise.
 -----------------
 
 The table gives the model's figures at each corner. Every row comes from the
-model, from the run ``signoff sim signoff/modulator.toml model --corner
-CORNER -j 1`` at the corner of the row, with the parameters of the estimate
-above. Noise is summed from 20 Hz to 24 kHz on the decimated record of
+model, from the model bench of the clean-clone CI run of bd37b8c at the
+corner of the row (the same figures as ``signoff sim signoff/modulator.toml
+model --corner CORNER``), with the parameters of the estimate above. Noise is summed from 20 Hz to 24 kHz on the decimated record of
 section 5.1, over every bin of that band but the tone's five. The last
 column is the SNR of a full-scale tone that the estimate and the
 quantization noise of section 7.1 allow together.
@@ -604,13 +609,13 @@ quantization noise of section 7.1 allow together.
      - 93.2
    * - slow
      - 16
-     - 91.20
-     - 92.90
+     - 91.21
+     - 92.92
      - 0.82
      - 92.5
    * - cold
      - 16
-     - 93.05
+     - 93.02
      - 94.89
      - 0.85
      - 94.4
@@ -626,7 +631,11 @@ below the SNR allowed at -1 dBFS. Each level is one record with its own
 seed, and the in-band power of one record of mostly 1/f noise scatters by
 about 0.3 dB with the seed (architecture, section 6).
 
-The peak SNDR row keeps 3.2 dB over its 88 dB limit at the slow corner. The
+The peak SNDR row keeps 3.2 dB over its 88 dB limit at the slow corner.
+With the comparator offset at +-42.5 mV and ota1's at +-5.46 mV (3 sigma of
+their 30-sample records), the largest stable input is 0.82 Vref at slow and
+0.86 to 0.87 Vref at the other corners (the project row
+stable_input_offsets). The
 stretch rows (94 dB of peak SNDR, 96 dB of dynamic range) are missed at every
 corner. The first record, which summed noise only from 1.5 kHz up, read 1.7
 to 2.4 dB higher at each corner (design failure notes, section 5.6).

@@ -412,8 +412,8 @@ figures from ``trim_logic`` and ``trim_flow``.
      - the model's SNDR comes from model/spectrum.py on the bitstream
        decimated by 64 with sinc^3 to 65536 samples, a tone on bin 341
        (999.0 Hz) under a Hann window and noise from 20 Hz to 24 kHz; peak
-       SNDR 91.20 dB at the slow corner, 91.97 dB at typical (``signoff sim
-       signoff/modulator.toml model --corner CORNER -j 1``)
+       SNDR 91.21 dB at the slow corner, 91.97 dB at typical (the model
+       bench in the clean-clone CI run of bd37b8c)
      - met, model; both stretch rows miss at every corner
    * - R5
      - .noise of the sampling switches integrates to within 2 % of kT/C;
@@ -485,7 +485,7 @@ the quieter first OTA, which is the next step.
        (design failure notes, section 5.6).
      - tests/test_spectrum.py (white noise, deterministic 1/f signal, each
        within 0.2 dB); peak_sndr and dynamic_range at every corner
-     - met: peak SNDR 91.20 dB at slow, 91.97 dB at typical (model); the
+     - met: peak SNDR 91.21 dB at slow, 91.97 dB at typical (model); the
        stretch rows miss at every corner and stand pending as stretch-noise
    * - R19
      - First-integrator settling was held at the slow corner alone, while
@@ -528,7 +528,7 @@ the quieter first OTA, which is the next step.
        failure notes, section 3.11).
      - the project rows model_x1_rms (3 %) and model_x2_rms (10 %) at
        0.5 Vref, every corner
-     - R23_STATUS
+     - met: x1 within 0.06 to 0.56 % and x2 within 0.30 to 2.51 % of the transistors at 0.5 Vref, the density difference 0 at every corner and input (modulator bench, clean-clone CI run of bd37b8c); at 0 Vref the idle pattern's rms differs by 19 to 27 %, and no row is set there
    * - R24
      - The trim input and the largest sine were not stated, and no overload
        behaviour was given.
@@ -548,7 +548,7 @@ the quieter first OTA, which is the next step.
        cut where the counts stay those of a run at reltol 2.5e-4 throughout
        (design failure notes, section 3.14); .ci/run prints its CPU time.
      - the CPU and wall time that .ci/run prints
-     - R25_STATUS
+     - partly met: each corner and input runs on transistors once, in 7.65 to 8.09 CPU minutes a run (8.09 at typical, 7.92 at cold); make test took 38.9 minutes of wall time on 8 cores, inside the 60-minute gate, and 247.9 CPU minutes against the target of 200, which stays pending as modulator-runtime (clean-clone CI run of bd37b8c)
    * - R26
      - The noise budget could not close with ota1's measured thermal
        noise.

@@ -23,27 +23,29 @@ Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports a
 
 ## 2 Results
 
-Every row of the specification is listed below with its limit. Every bench simulates the extracted first integrator (`integrator1_leaf`, drawn by `layout/integrator1.py`, capacitance only, with the parallel fingers and capacitor units that Magic lists apart merged by `layout/merge_parallel.py`) and the schematics of the other blocks with their estimated wire loads. The straps that join the leaf's loop-break pairs belong to the level above and are left out of every extracted figure. The loop and trim figures come from `signoff sim signoff/modulator.toml BENCH` at each corner, and the modulator figures from the CI runs of `make test` with the deck as committed (reltol 2.5e-4 to 1.8 us, then 5e-4). Every count equals that of a run at reltol 2.5e-4 throughout (`signoff sim signoff/modulator.toml modulator -j 6`, design failure notes, section 3.3). The model rows come from the real-number model (`model/modulator_model.sv`, run with Verilator) with its parameters from the block benches of `model/parameters.py` at the same corner, on the extracted first integrator, from `signoff sim signoff/modulator.toml model model_trim` at each corner; the logic rows from `trim_logic` and `trim_flow`, which run once. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
+Every row of the specification is listed below with its limit. Every bench simulates the extracted first integrator (`integrator1_leaf`, drawn by `layout/integrator1.py`, capacitance only, with the parallel fingers and capacitor units that Magic lists apart merged by `layout/merge_parallel.py`) and the schematics of the other blocks with their estimated wire loads. The straps that join the leaf's loop-break pairs belong to the level above and are left out of every extracted figure. signoff labels the figures of the modulator configuration "on the schematic", since that configuration has no layout of its own; the netlist of each is the one named in this paragraph.
+
+Every figure in the tables below comes from the clean-clone CI run of `make test` on bd37b8c (`.ci/run`), unless a row names another run. The modulator bench (`benches/modulator.py`) simulates the transistor deck `benches/modulator.sp` once for each corner and input, with reltol 2.5e-4 to 1.8 us and then 7e-4 with trtol 14, whose counts equal those of a run at reltol 2.5e-4 throughout at all 14 points (design failure notes, section 3.14). Where the run carries no mismatch sample, it then simulates the model on the same stimulus and counting window at its corner. The model rows come from the real-number model (`model/modulator_model.sv`, run with Verilator) with its parameters from the block benches of `model/parameters.py` at the same corner, on the extracted first integrator (the model bench `model/model_bench.py`, and `model_trim` for the gain error); the logic rows come from `trim_logic` and `trim_flow`, which run once. The model's SNDR is summed from 20 Hz to 24 kHz on the bitstream decimated by 64 with sinc^3 (design failure notes, section 5.6). The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
 | Row | Limit | Typical | Worst, at | Status | Run |
 |---|---|---|---|---|---|
-| ota1_gain, first OTA DC gain | at least 66 dB, extracted | 74.2 dB | 72.8 dB, cold | met on the extraction | ota1_loop on the extracted integrator1_leaf |
-| ota1_phase_margin, lower of φ1 and φ2 | at least 60 deg, extracted | 68.0 deg | 65.6 deg, fast (φ1) | met on the extraction | ota1_loop on the extracted integrator1_leaf |
-| ota1_cm_phase_margin | at least 45 deg | 91.2 deg | 90.7 deg, cold | met | ota1_loop on the extracted integrator1_leaf |
-| integrator1_settling, 0.6 V step in 35 ns | at most 100 uV, slow, extracted | not run (slow only) | 75.5 uV, slow | met on the extraction (64.4 uV on the schematic) | integrator1_step on the extracted integrator1_leaf |
+| ota1_gain, first OTA DC gain | at least 66 dB, extracted | 74.2 dB | 72.8 dB, cold | met on the extraction | ota1_loop |
+| ota1_phase_margin, lower of φ1 and φ2 | at least 60 deg, extracted | 68.0 deg | 65.6 deg, fast (φ1) | met on the extraction | ota1_loop |
+| ota1_cm_phase_margin | at least 45 deg | 91.2 deg | 90.7 deg, cold | met | ota1_loop |
+| integrator1_settling, 0.6 V step in 35 ns | at most 100 uV, slow, extracted | not set (slow only) | 75.9 uV, slow | met on the extraction | integrator1_step |
 | ota2_phase_margin | at least 60 deg | 77.6 deg | 75.8 deg, fast (φ1) | met | ota2_loop on integrator2_leaf, schematic |
 | ota2_cm_phase_margin | at least 45 deg | 75.3 deg | 74.5 deg, cold | met | ota2_loop on integrator2_leaf, schematic |
 | bias_startup, ramp of 1 and 100 us | at most 10 us | 0 us | 0 us, every corner | met | bias_startup, schematic |
-| modulator_typical, density error at 0, 0.5, 0.7 Vref | at most 0.01, typical | 0, 0, 0.0016 | 0.0016 at 0.7 Vref | met | modulator, extracted first integrator |
-| modulator_density, density error at 0 and 0.5 Vref | at most 0.01 | 0, 0 | 0 at every corner | met, every run completes | modulator, extracted first integrator |
-| density_mismatch, 5 samples at 0 Vref | at most 0.01, typical | 0 in 5 samples | 0 | met, every run completes | modulator, extracted first integrator |
-| analog_power | at most 5 mW, typical | 4.29 mW | 4.29 mW, typical (4.91 mW at fast) | met | modulator, extracted first integrator |
-| peak_sndr, after trim at 1 kHz | at least 88 dB, model | 93.76 dB | 93.59 dB, slow | met | model |
-| peak_sndr_stretch | at least 94 dB, model, stretch | 93.76 dB | 93.59 dB, slow | missed at typical and slow, a stretch row that gates nothing | model |
-| dynamic_range_stretch | at least 96 dB, model, stretch | 95.23 dB | 95.15 dB, slow | missed except at cold, a stretch row that gates nothing | model |
+| modulator_typical, density error at 0, 0.5, 0.7 Vref | at most 0.01, typical | 0, 0, 0.0016 | 0.0016 at 0.7 Vref | met | modulator |
+| modulator_density, density error at 0 and 0.5 Vref | at most 0.01 | 0, 0 | 0 at every corner | met, every run completes | modulator |
+| density_mismatch, 5 samples at 0 Vref | at most 0.01, typical | 0 in 5 samples | 0 | met, every run completes | modulator |
+| analog_power | at most 5 mW, typical | 4.29 mW | 4.29 mW, typical (4.91 mW at fast) | met | modulator |
+| peak_sndr, after trim at 1 kHz | at least 88 dB, model | 91.97 dB | 91.21 dB, slow | met | model |
+| peak_sndr_stretch | at least 94 dB, model, stretch | 91.97 dB | 91.21 dB, slow | missed at every corner, a stretch row that gates nothing | model |
+| dynamic_range_stretch | at least 96 dB, model, stretch | 93.58 dB | 92.92 dB, slow | missed at every corner, a stretch row that gates nothing | model |
 | stable_input | at least 0.7 Vref, model | 0.84 | 0.82, slow | met | model |
 | gain_error, after trim over ±3 % | at most 0.3 %, model with extracted capacitances | 0.140 % | 0.154 %, fast | met | model_trim |
-| model_agreement, density at 0 and 0.5 Vref | at most 0.01 | 0 | 0.0039, cold at 0.5 Vref | met | model_agreement, model and extracted first integrator |
+| model_agreement, density at 0 and 0.5 Vref | at most 0.01 | 0 | 0 at every corner | met | modulator, model on the deck's stimulus |
 | trim_bench | 0 failures | 0 | 0 | met | trim_logic |
 | trim_reset | 0 unknown outputs | 0 | 0 | met | trim_logic |
 | trim_setup_slack, trim_hold_slack | at least 0 ns | 27.136 ns, 0.124 ns | slow and fast with 5 % derate | met | trim_flow |
@@ -61,35 +63,34 @@ The drawn first integrator has its own configuration, `signoff/integrator1.toml`
 
 The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ideal 10 uA bias references and the second integrator's input as capacitors (0.27 pF in φ1, 0.02 pF in φ2), because bias and integrator2 are not drawn. That load puts Cs2 straight on the outputs without its sampling gate, so the margin at the fast corner reads 63.5 deg on the leaf alone against 65.6 deg with the real integrator2 leaf in the modulator configuration, both on the merged netlist. Magic's unmerged netlist read 62.9 deg on the leaf alone and 65.1 deg with integrator2 at fast, and a settling error of 69.5 uV at the slow corner against 75.5 uV on the merged netlist, so the merged figures are the ones reported. Every figure of the extracted first integrator in this file comes from the merged netlist, in both configurations.
 
-The extracted code-16 input gain at typical is 0.9997 with chop low and 1.0027 with chop high (integrator1_trim on the unmerged netlist, the last of three recorded steps in the design failure notes, section 4.5). Architecture section 5 allows 0.1 % between the extracted Cref/Cin ratio at code 16 and 1. model_trim reads that ratio from the extraction as 1.0005 at typical, 0.9999 at slow and cold and 1.0012 at fast, so the fast corner misses by 0.02 %, and the item stays on the pending list with the untraced 0.3 % between the chop states.
+The model's noise is an estimate from .noise, since ngspice has no periodic noise analysis: 12.9 to 16.3 uV rms from 20 Hz to 24 kHz, input-referred, of which 11.8 uV at typical is 1/f noise of ota1, six times its budget. That costs the stretch rows, and it stands on the pending list (stretch-noise). The planted faults are four: the bias start-up device opened (bias_startup), one Crefa unit drawn as a Cinp unit (LVS), the ota2 cascode bias diode drawn 4 um wide in place of 0.5 um (peak_sndr falls to 76.3 dB at slow, model), and the trim threshold on the wrong side of 8192 (trim_bench, 24 failures).
 
-The model's noise is an estimate from .noise, since ngspice has no periodic noise analysis: 11.6 to 14.5 uV rms in band, input-referred, of which about 9.8 uV at typical is 1/f noise of ota1, five times its budget. That costs the stretch rows, and it stands on the pending list (stretch-noise). The planted faults are four: the bias start-up device opened (bias_startup), one Crefa unit drawn as a Cinp unit (LVS), the ota2 cascode bias diode drawn 4 um wide in place of 0.5 um (peak_sndr falls to 77.7 dB at slow, model), and the trim threshold on the wrong side of 8192 (trim_bench, 24 failures).
-
-The project adds its own rows for the trim and chop paths and for the block budgets. They run at every corner on the extraction, except trim_range_mismatch, which runs 5 fixed-seed mismatch samples at typical.
+The project adds its own rows for the trim and chop paths, the block budgets and the model. The transistor rows run at every corner on the extraction, except the mismatch rows, which run 5 fixed-seed samples at typical.
 
 | Row | Limit | Typical | Worst, at | Run |
 |---|---|---|---|---|
-| chop_low_input_gain, input against reference gain, code 16 | 0.99 to 1.01 | 0.9997 | 0.9991, fast | integrator1_trim, extracted |
-| chop_high_input_gain | -1.01 to -0.99 | -1.0027 | -1.0031, cold | integrator1_trim, extracted |
-| trim_range_mismatch, code-16 input gain in 5 samples | 0.971 to 1.029 | 0.9981 to 1.0046 | 0.9981, sample 3 | integrator1_trim, extracted |
-| trim_step_code16, trim_step_bit0 to bit3 | 0.15 to 0.23 % a code | 0.200 to 0.221 % | 0.199 to 0.225 % | integrator1_trim, extracted |
-| comparator_decision, 1 mV of either sign | at most 10 ns | 0.91 ns | 1.31 ns, slow | comparator_decide |
-| clock_gap_min, clock_gap_max | 1 to 2.5 ns | 1.67 to 1.78 ns | 1.28 ns fast, 2.39 ns slow | clockgen_timing |
-| clock_window_p1, clock_window_p2 | at least 35 ns | 37.2 ns | 35.9 ns, slow | clockgen_timing |
-| levelshift_up | 0 | 0 | 0 | levelshift_check |
+| input_gain_code16, input against reference gain at code 16, offset removed | 0.999 to 1.001 | 1.0012 | 1.0017, cold; missed at typical, slow and cold, pending | integrator1_trim |
+| input_offset, input-referred offset at code 16 | -7.8 to 7.8 mV | -0.76 mV | -0.81 mV, fast | integrator1_trim |
+| input_offset_mismatch | -7.8 to 7.8 mV, 5 samples | -1.43 to 1.16 mV | -1.43 mV, sample 4 | integrator1_trim |
+| chop_low_input_gain, gain with the offset, chop low | 0.9835 to 1.0166 | 0.9997 | 0.9991, fast | integrator1_trim |
+| chop_high_input_gain | -1.0166 to -0.9835 | -1.0027 | -1.0031, cold | integrator1_trim |
+| trim_range_mismatch, code-16 gain in 5 samples | 0.971 to 1.028 | 0.9998 to 1.0029 | 1.0029, sample 4 | integrator1_trim |
+| trim_step_code16, trim_step_bit0 to bit3 | 0.15 to 0.23 % a code | 0.200 to 0.221 % | 0.199 to 0.225 % | integrator1_trim |
+| integrator1_settling_corners, 0.6 V step in 35 ns | at most 100 uV, every corner | 1.5 uV | 95.0 uV, cold | integrator1_step |
+| comparator_decision, 1 mV of either sign | at most 10 ns | 0.91 ns | 1.31 ns, slow | comparator_decide, schematic |
+| clock_gap_min, clock_gap_max | 1 to 2.5 ns | 1.71 to 1.82 ns | 1.33 ns fast, 2.49 ns slow | clockgen_timing on the modulator's blocks |
+| clock_window_p1, clock_window_p2 | at least 35 ns | 37.2 ns | 35.9 ns, slow | clockgen_timing on the modulator's blocks |
+| levelshift_up | 0 | 0 | 0 | levelshift_check, schematic |
+| stable_input_offsets, comparator and ota1 offsets at ±3 sigma | at least 0.7 Vref, model | 0.87 | 0.82, slow | model |
+| overload_recovery, 1000 cycles at 1.0 Vref, back at 0.5 Vref | at most 64 cycles, model | 0 | 0 at every corner | model |
+| model_x1_rms, x1 rms over the counted bits, model against transistors | at most 3 %, 0.5 Vref | 0.56 % | 0.56 %, typical (0.06 to 0.47 % elsewhere) | modulator |
+| model_x2_rms | at most 10 %, 0.5 Vref | 2.51 % | 2.51 %, typical (0.30 to 1.79 % elsewhere) | modulator |
 
-The trim range of the mismatch row is the reach of codes 0 and 31 around code 16, 1/(1 + 16 × 0.0019) = 0.9705 to 1/(1 - 15 × 0.0019) = 1.0293, so a part inside it can be trimmed.
+The gain at code 16 is half the difference of the chop-low and chop-high readings, and the offset is read from their sum, so each has its own row. Architecture section 5 allows 0.1 % between the code-16 gain and 1, since any error there is taken from the trim range. The model's command bench reads the extracted Cref/Cin ratio at code 16 as 1.0005 at typical, 0.9999 at slow and cold and 1.0012 at fast (model_trim), so about 0.07 % of the 0.12 % at typical comes from the circuit around the array and is not traced; the row stands on the pending list. The trim range of the mismatch row is the reach of codes 0 and 31 around code 16, 1 + (c - 16) × 0.0019 from 0.9696 to 1.0285, held to 0.971 to 1.028.
 
-The run times below are the CPU time of one ngspice thread. The budgets are 15 minutes a run at typical and 20 at cold, and 60 minutes for `.ci/run` on 8 cores, against the specification's aim of 30 minutes. With the extracted first integrator, one run at 0 Vref took 12.6 minutes at typical and 12.2 minutes at cold on the merged netlist, and 34.1 and 34.2 minutes on Magic's unmerged netlist, whose 462 transistor fingers made the PSP evaluations about three times as many (`signoff sim signoff/modulator.toml modulator --at vin=0 -j 1`, six runs at once on 8 cores). The table below holds the earlier schematic times, measured with the ngspice decks that signoff wrote, five runs at once.
+The clock generator's bench drives the extracted first integrator and the schematics of integrator2_leaf and the comparator with static inputs, and measures after 12 cycles, when the common-mode loops of both integrators have settled; the model's settling window is its window_p2_ns at each corner. The largest gap, 2.49 ns at slow, leaves 0.01 ns to its limit.
 
-| Run, 288 cycles | reltol 2.5e-4 throughout | 2.5e-4 to 1.8 us, then 5e-4 (committed) |
-|---|---|---|
-| typical, 0 Vref | 12.8 min | 10.3 min |
-| typical, 0.5 and 0.7 Vref, and 5 mismatch samples | not run apart | 9.8 to 10.3 min |
-| cold, 0 and 0.5 Vref | not run apart | 9.7 and 9.9 min |
-| slow and fast, 0 and 0.5 Vref | not run apart | 9.4 to 10.3 min |
-
-`.ci/run` on a clean clone of ec60cdb, with the extracted first integrator in every bench and the model, trim and agreement benches added, took 44.0 minutes of wall time on 8 cores with nothing else running, of which `make test` took 2636 s and the modulator configuration's rows 2398 s. The 8 transistor runs of model_agreement go two at a time beside the 14 modulator runs, about 16.5 minutes of wall time each at typical with every core taken. That meets the 60-minute budget and misses the specification's aim of 30 minutes, which the schematic run on 7e5a7f8 met at 26.8 minutes; the earlier clean-clone run on ee69c81, before the model, took 36.7 minutes.
+`.ci/run` prints the wall time of `make test` and the CPU time of it and every child it waited for. On a clean clone of bd37b8c with nothing else running on 8 cores, it took 2332 s of wall time (38.9 minutes) and 14877 s of CPU time (247.9 minutes). The gate of 60 minutes of wall time on 8 cores is met. The target of 200 CPU minutes, at which a machine with 2 cores would finish within CI's 120 minutes, is missed by 48 minutes, and the specification's aim of 30 minutes of wall time by 8.9 minutes; both stand on the pending list (modulator-runtime). Each corner and input is simulated on transistors once, in 14 runs. One run took 7.65 to 8.09 minutes of CPU with 8 runs side by side: 8.09 minutes at typical and 7.92 at cold at 0 Vref (`transistor_cpu_min` of the modulator bench), 109.8 minutes in all, against 12.6 at typical and 12.2 at cold for the deck at reltol 5e-4 after the ramp. Three attempts on the deck's solver options after the ramp are recorded in the design failure notes, section 3.14; the third, reltol 7e-4 with trtol 14, is the one kept. The other 138 CPU minutes go to the block benches at every corner (the first integrator's trim bench took about 55 minutes in its 9 runs and its step bench about 14 in 4, the CPU time of each ngspice process read with ps during the run), the model's block benches beside each transistor run and in each model run, and the three planted faults.
 
 The loop synthesis of `model/ntf.py` gives the coefficients below (`python3 model/ntf.py`, model). The gain iteration ends at an out-of-band gain of 1.93, not the 1.4 of the specification. With a sign quantizer only fc moves the measured comparator gain K, and the realised out-of-band gain 1/|1 + K·H(-1)|, which ntf.py prints at every iteration, is 2.085 for the design held at 1.4 (K = 1.77) and 1.927 at the end, and it stays between 1.92 and 2.09 at every step of the iteration. The two requirements cannot both hold for this loop (design failure notes, section 1.1), and the row stays on the pending list as unmet with its figure.
 
@@ -103,14 +104,14 @@ The loop synthesis of `model/ntf.py` gives the coefficients below (`python3 mode
 | Cs2, Cref2, Cint2 | 0.25 pF, 0.108 pF, 0.340 pF |
 | in-band quantization noise, -3 dBFS tone | -104.6 dBFS |
 
-The records that run outside CI are in `doc/records.rst` (`make crossings` and `make comparator-offset`, schematic). At the six crossings of the specification's ranges every row of the blocks' shortest benches holds, except bias_startup with bcs passives at 85 C, where the constant-gm bias settles 47 to 57 % above its 10 uA design value; that case stands on the pending list. The comparator's input offset over 30 fixed-seed samples has a mean of -3.4 mV and a sigma of 14.2 mV at typical, and -3.3 mV and 13.2 mV at cold.
+The records that run outside CI are in `doc/records.rst` (`make crossings`, `make comparator-offset` and `make ota1-offset`, schematic). At the six crossings of the specification's ranges every row of the blocks' shortest benches holds, except bias_startup with bcs passives at 85 C, where the constant-gm bias settles 47 to 57 % above its 10 uA design value; that case stands on the pending list. The comparator's input offset over 30 fixed-seed samples has a mean of -3.4 mV and a sigma of 14.2 mV at typical, and -3.3 mV and 13.2 mV at cold; ota1's, from `make ota1-offset` on the leaf's schematic, a mean of 0.18 mV and a sigma of 1.82 mV at typical, and 0.19 mV and 1.61 mV at cold. The model's offset walks take 3 sigma of the larger of each pair.
 
 
 ## 3 Set-up
 
 The project needs the sign-off command `signoff`, ngspice 45, KLayout with the kit's PCells, Magic and netgen, Verilator 5 and Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (matplotlib only to redraw the datasheet's plots), and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off is `signoff run signoff/modulator.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which `make test` prints.
 
-The main job simulates the transistor modulator at the typical corner at DC inputs of 0, 0.5 and 0.7 Vref and prints its density of ones:
+The main job simulates the transistor modulator at the typical corner at DC inputs of 0, 0.5 and 0.7 Vref, then the model on the same stimulus, and prints the density of ones of both and the rms of their states. It says what it runs before it starts, and takes about 10 minutes on three cores (9 min 56 s of wall time and 29.3 minutes of CPU on a clean clone of bd37b8c, with the extraction), printing nothing until the three runs end:
 
     make modulator
 
