@@ -548,7 +548,7 @@ the quieter first OTA, which is the next step.
        cut where the counts stay those of a run at reltol 2.5e-4 throughout
        (design failure notes, section 3.14); .ci/run prints its CPU time.
      - the CPU and wall time that .ci/run prints
-     - partly met: each corner and input runs on transistors once, in 7.65 to 8.09 CPU minutes a run (8.09 at typical, 7.92 at cold); make test took 38.9 minutes of wall time on 8 cores, inside the 60-minute gate, and 247.9 CPU minutes against the target of 200, which stays pending as modulator-runtime (clean-clone CI run of bd37b8c)
+     - partly met: each corner and input runs on transistors once, in 7.65 to 8.09 CPU minutes a run (8.09 at typical, 7.92 at cold); make test took 38.9 minutes of wall time on 8 cores, inside the 60-minute gate, and 247.9 CPU minutes against the target of 200, which stays pending as modulator-runtime (clean-clone CI run of bd37b8c; the run of 3fb2b7c took 43.5 minutes and 283.2 CPU minutes for the same work)
    * - R26
      - The noise budget could not close with ota1's measured thermal
        noise.
