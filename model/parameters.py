@@ -121,6 +121,8 @@ def log_problems(text, op_rescue=False):
             continue
         problems.append(line.strip())
     return problems
+
+
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s|$)")
 
 

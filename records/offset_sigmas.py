@@ -47,7 +47,7 @@ def sample_offsets(folder, bench, corner, samples=SAMPLES):
             value = float(found[0])
         except ValueError:
             raise RuntimeError(f"{log}: offset_mv is not a number: {found[0]!r}") from None
-        # The comparator bench prints 1000 when its bisection hits the range edge.
+        # No measured offset reaches 1 V; 1000 mV is a bench's mark for a range edge.
         if not abs(value) < 1000:
             raise RuntimeError(f"{log}: offset_mv {value} is not a measured offset")
         offsets.append(value)
