@@ -640,6 +640,15 @@ stretch rows (94 dB of peak SNDR, 96 dB of dynamic range) are missed at every
 corner. The first record, which summed noise only from 1.5 kHz up, read 1.7
 to 2.4 dB higher at each corner (design failure notes, section 5.6).
 
+The project's own rows ask more, for a part of the class of commodity audio
+converters: at least 97 dB of dynamic range and 94.5 dB of peak SNDR at
+every corner, within at most 4.5 mW at typical (architecture, section 10.1).
+The figures above miss both noise rows at every corner, and the power row
+reads 4.29 mW at typical (section 4). Three sizing attempts on ota1 brought
+its flicker noise at slow from 13.2 uV to 8.2 uV on the schematic, short of
+its 3 uV share (design failure notes, section 2.8), so the noise rows stand
+on the pending list until ota1 is chopped and redrawn.
+
 8 Out-of-band gain
 ==================
 

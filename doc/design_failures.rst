@@ -135,6 +135,48 @@ its rppd resistor, and the locked corners pair bcs passives only with -20 C.
 Every other block's shortest bench meets its rows at all six crossings. The
 bias is not mended yet and the case stands on the pending list.
 
+2.8 Flicker noise of the first OTA
+----------------------------------
+
+Once noise was summed over the whole band, ota1's flicker noise set the
+floor. Each attempt below was judged on the schematic first integrator at the
+slow corner by the .noise of ``model/decks/ota1_small.sp`` (phase 2 network,
+output across Cint), with a scratch copy of that deck that adds .op prints
+and the per-device noise at 1 kHz, and by ``noise_figures()`` of
+``model/parameters.py`` for the in-band figures. The scratch deck and its
+runs are not committed. The phase 2 white figure holds ota1 and the phase 2
+switches. As drawn, ota1 reads 13.2 uV of flicker and 8.23 uV of phase 2
+white noise in band. The pair gives 32 % of the flicker power at 1 kHz, the
+sinks with the CMFB sinks 37 % and the PMOS sources 25 %, because the sinks
+and sources run at 0.23 V of overdrive with gm of 3.2 mS and 1.5 mS beside
+the pair's 1.8 mS (a noise factor near 3.6).
+
+1. Sinks and PMOS sources near 0.4 V of overdrive at the same gate area,
+   from diodes of their own (sinks 4 um long, sources 2 um), with 0.66 V
+   across the sinks and, from a cascode bias diode still too weak, 1.0 V
+   across the sources. The noise
+   factor fell to 2.4 and the phase 2 white noise to 7.04 uV, but the
+   flicker only to 10.6 uV. The sinks' and sources' drain flicker fell by 2
+   to 2.8 times in power, not the 6 times that the lower gm alone would
+   give, because the model's drain flicker grows with overdrive at a fixed
+   length.
+2. The same overdrive (0.43 V at the sinks, 0.45 V at the sources) on
+   channels twice as long (sinks 8 um, CMFB sinks 4 um, sources 4 um). The
+   flicker fell to 8.86 uV and the phase 2 white noise read 7.27 uV, with
+   70 % of the flicker power now in the input pair. ota1_loop read 65.0 deg
+   at fast and integrator1_step 66.2 uV at slow and 95.9 uV at cold on the
+   schematic, so settling and the locked margin hold.
+3. The second attempt with the pair at 480u/1u in place of 320u/0.6u, 2.5
+   times the gate area and 1.3 pF of gate on each summing node. The flicker
+   fell only to 8.20 uV, and the phase 2 white noise rose to 8.77 uV through
+   the lower feedback factor.
+
+Gate area alone cannot bring the pair to its 3 uV share within what the
+summing node can carry, so the flicker share is missed after three attempts.
+The sizes of the second attempt are the base for the next means, a chopper
+around ota1 (architecture, section 10.1), and are not in ``circuits/`` while
+the drawn leaf is not redrawn for them. The rows stand on the pending list.
+
 3 Testbenches
 =============
 

@@ -63,7 +63,7 @@ The drawn first integrator has its own configuration, `signoff/integrator1.toml`
 
 The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ideal 10 uA bias references and the second integrator's input as capacitors (0.27 pF in φ1, 0.02 pF in φ2), because bias and integrator2 are not drawn. That load puts Cs2 straight on the outputs without its sampling gate, so the margin at the fast corner reads 63.5 deg on the leaf alone against 65.6 deg with the real integrator2 leaf in the modulator configuration, both on the merged netlist. Magic's unmerged netlist read 62.9 deg on the leaf alone and 65.1 deg with integrator2 at fast, and a settling error of 69.5 uV at the slow corner against 75.5 uV on the merged netlist, so the merged figures are the ones reported. Every figure of the extracted first integrator in this file comes from the merged netlist, in both configurations.
 
-The model's noise is an estimate from .noise, since ngspice has no periodic noise analysis: 12.9 to 16.3 uV rms from 20 Hz to 24 kHz, input-referred, of which 11.8 uV at typical is 1/f noise of ota1, six times its budget. That costs the stretch rows, and it stands on the pending list (stretch-noise). The planted faults are four: the bias start-up device opened (bias_startup), one Crefa unit drawn as a Cinp unit (LVS), the ota2 cascode bias diode drawn 4 um wide in place of 0.5 um (peak_sndr falls to 76.3 dB at slow, model), and the trim threshold on the wrong side of 8192 (trim_bench, 24 failures).
+The model's noise is an estimate from .noise, since ngspice has no periodic noise analysis: 12.9 to 16.3 uV rms from 20 Hz to 24 kHz, input-referred, of which 11.8 uV at typical is 1/f noise of ota1, six times its budget. That costs the stretch rows, and it stands on the pending list (stretch-noise). The project's own noise rows ask 97 dB of dynamic range and 94.5 dB of peak SNDR at every corner, for a part of the class of commodity audio converters (architecture, section 10.1); three sizing attempts on ota1 brought its flicker noise at slow from 13.2 to 8.2 uV on the schematic against a 3 uV share (design failure notes, section 2.8), so a chopper around ota1 comes next, and the rows stand on the pending list. The planted faults are four: the bias start-up device opened (bias_startup), one Crefa unit drawn as a Cinp unit (LVS), the ota2 cascode bias diode drawn 4 um wide in place of 0.5 um (peak_sndr falls to 76.3 dB at slow, model), and the trim threshold on the wrong side of 8192 (trim_bench, 24 failures).
 
 The project adds its own rows for the trim and chop paths, the block budgets and the model. The transistor rows run at every corner on the extraction, except the mismatch rows, which run 5 fixed-seed samples at typical.
 
@@ -85,6 +85,9 @@ The project adds its own rows for the trim and chop paths, the block budgets and
 | overload_recovery, 1000 cycles at 1.0 Vref, back at 0.5 Vref | at most 64 cycles, model | 0 | 0 at every corner | model |
 | model_x1_rms, x1 rms over the counted bits, model against transistors | at most 3 %, 0.5 Vref | 0.56 % | 0.56 %, typical (0.06 to 0.47 % elsewhere) | modulator |
 | model_x2_rms | at most 10 %, 0.5 Vref | 2.51 % | 2.51 %, typical (0.30 to 1.79 % elsewhere) | modulator |
+| dynamic_range_project | at least 97 dB, every corner, model | 93.58 dB | 92.92 dB, slow; missed at every corner, pending | model |
+| peak_sndr_project | at least 94.5 dB, every corner, model | 91.97 dB | 91.21 dB, slow; missed at every corner, pending | model |
+| analog_power_project | at most 4.5 mW, typical | 4.29 mW | 4.29 mW, typical | modulator |
 
 The gain at code 16 is half the difference of the chop-low and chop-high readings, and the offset is read from their sum, so each has its own row. Architecture section 5 allows 0.1 % between the code-16 gain and 1, since any error there is taken from the trim range. The model's command bench reads the extracted Cref/Cin ratio at code 16 as 1.0005 at typical, 0.9999 at slow and cold and 1.0012 at fast (model_trim), so about 0.07 % of the 0.12 % at typical comes from the circuit around the array and is not traced; the row stands on the pending list. The trim range of the mismatch row is the reach of codes 0 and 31 around code 16, 1 + (c - 16) × 0.0019 from 0.9696 to 1.0285, held to 0.971 to 1.028.
 
