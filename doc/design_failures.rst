@@ -154,18 +154,22 @@ the pair's 1.8 mS (a noise factor near 3.6).
 1. Sinks and PMOS sources near 0.4 V of overdrive at the same gate area,
    from diodes of their own (sinks 4 um long, sources 2 um), with 0.66 V
    across the sinks and, from a cascode bias diode still too weak, 1.0 V
-   across the sources. The noise
-   factor fell to 2.4 and the phase 2 white noise to 7.04 uV, but the
-   flicker only to 10.6 uV. The sinks' and sources' drain flicker fell by 2
+   across the sources. The noise factor fell to 2.4 and the phase 2 white
+   noise to 7.04 uV, but the flicker only to 10.6 uV. The sinks' and sources' drain flicker fell by 2
    to 2.8 times in power, not the 6 times that the lower gm alone would
    give, because the model's drain flicker grows with overdrive at a fixed
    length.
 2. The same overdrive (0.43 V at the sinks, 0.45 V at the sources) on
-   channels twice as long (sinks 8 um, CMFB sinks 4 um, sources 4 um). The
+   channels twice as long (sinks and CMFB sinks 8 um, sources 4 um). The
    flicker fell to 8.86 uV and the phase 2 white noise read 7.27 uV, with
-   70 % of the flicker power now in the input pair. ota1_loop read 65.0 deg
+   70 % of the flicker power now in the input pair. The sizes kept from it
+   draw the CMFB sinks 4 um long at the same width-to-length ratio, so that
+   cmfb carries about 1.2 pF of gate, and read 9.17 uV of flicker and
+   7.19 uV of phase 2 white noise. With those sizes ota1_loop read 65.0 deg
    at fast and integrator1_step 66.2 uV at slow and 95.9 uV at cold on the
-   schematic, so settling and the locked margin hold.
+   schematic (``signoff sim`` of each bench on a copy of the configuration
+   with the first integrator's schematic), so settling and the locked margin
+   hold.
 3. The second attempt with the pair at 480u/1u in place of 320u/0.6u, 2.5
    times the gate area and 1.3 pF of gate on each summing node. The flicker
    fell only to 8.20 uV, and the phase 2 white noise rose to 8.77 uV through
