@@ -1399,6 +1399,8 @@ def integrator1_leaf(ly):
 
 
 # ---------------------------------------------------------------- main
-layout = new_layout()
-leaf = integrator1_leaf(layout)
-write(layout, out, globals().get("png"))
+# The switch cells are imported by the second integrator's script too.
+if __name__ == "__main__":
+    layout = new_layout()
+    integrator1_leaf(layout)
+    write(layout, out, globals().get("png"))
