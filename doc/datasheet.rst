@@ -270,8 +270,11 @@ array on the third clock edge after the release.
 bitstream has 39.2 ns of setup and 41.3 ns of hold to the rising edge of
 bit_clk at the worst corners (slow and fast), printed as setup_ns and
 hold_ns by the level shifter's testbench (``signoff sim
-signoff/modulator.toml levelshift_check`` at each corner, schematic). No
-row holds them.
+signoff/modulator.toml levelshift_check`` at each corner, schematic). The
+project rows bitstream_setup and bitstream_hold ask for at least 10 ns each
+at every corner. The kit's flip-flop sg13g2_dfrbp_1 needs at most 0.84 ns of
+setup and 0.31 ns of hold at its slow corner (1.08 V, 125 C), so the codec's
+clock tree can skew bit_clk against bitstream by about 9 ns either way.
 
 The largest sine that leaves both integrators inside their swing is -2 dBFS,
 0.79 Vref peak differential, at every corner. At -1 dBFS, the top of the
