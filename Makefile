@@ -28,20 +28,31 @@ model: extract
 coefficients:
 	$(PYTHON) model/ntf.py --write
 
-# drawn first integrator, GDS under build/ only
+# Drawn leaves, each drawn by layout/NAME.py and signed off by
+# signoff/NAME.toml, where NAME is the cell without _leaf. GDS, extractions
+# and the merged netlists stay under build/.
+LEAVES      := integrator1_leaf
+
 layout:
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r layout/integrator1.py -rd out=build/gds/integrator1_leaf.gds
+	@set -e; for cell in $(LEAVES); do \
+	    echo "$(KLAYOUT) -zz -r layout/$${cell%_leaf}.py -rd out=build/gds/$$cell.gds"; \
+	    $(KLAYOUT) -zz -r layout/$${cell%_leaf}.py -rd out=build/gds/$$cell.gds; \
+	done
 
-# Magic's extraction of the drawn leaf, and the netlist the benches simulate
+# Magic's extraction of each drawn leaf, and the netlist the benches simulate
 extract: layout
-	$(SIGNOFF) extract signoff/integrator1.toml integrator1_leaf -D merged=
-	$(PYTHON) layout/merge_parallel.py build/extracted/integrator1_leaf.spice build/extracted/integrator1_leaf_merged.spice
+	@set -e; for cell in $(LEAVES); do \
+	    $(SIGNOFF) extract signoff/$${cell%_leaf}.toml $$cell -D merged=; \
+	    $(PYTHON) layout/merge_parallel.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice; \
+	done
 
-# the committed picture of the drawn leaf
+# the committed pictures of the drawn leaves
 layout-png:
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r layout/integrator1.py -rd out=build/gds/integrator1_leaf.gds -rd png=doc/integrator1_layout.png
+	@set -e; for cell in $(LEAVES); do \
+	    $(KLAYOUT) -zz -r layout/$${cell%_leaf}.py -rd out=build/gds/$$cell.gds -rd png=doc/$${cell%_leaf}_layout.png; \
+	done
 
 unit:
 	$(PYTHON) -m pytest -q tests
