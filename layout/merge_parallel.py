@@ -11,7 +11,9 @@ parameter become one device whose width, ng and junction areas and
 perimeters are the sums. MIM units with the same parameters on the same two
 nets become one device with m. A device
 whose terminals are all on one net (a dummy) is dropped, since it can carry
-no current and no charge. Every wiring capacitance is kept as it is.
+no current and no charge. Poly resistors are kept as they are, except
+dummies with every terminal on one net. Every wiring capacitance is kept as
+it is.
 
     python3 layout/merge_parallel.py IN.spice OUT.spice
 """
@@ -19,7 +21,8 @@ import re
 import sys
 from collections import OrderedDict
 
-MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+RESISTORS = ("rppd", "rhigh", "rsil")
 SUMMED_MOS = ("w", "ng", "ad", "as", "pd", "ps")
 UNIT = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -41,7 +44,7 @@ def others(p, summed):
 
 
 def merge(lines):
-    out, mos, mim = [], OrderedDict(), OrderedDict()
+    out, mos, mim, resistors = [], OrderedDict(), OrderedDict(), []
     dropped = 0
     for line in lines:
         fields = line.split()
@@ -60,6 +63,11 @@ def merge(lines):
                 p["pd"], p["ps"] = p["ps"], p["pd"]
             key = (model, gate, bulk, channel, others(p, SUMMED_MOS))
             mos.setdefault(key, []).append(p)
+        elif fields[4:5] and fields[4] in RESISTORS:
+            if len(set(fields[1:4])) == 1:
+                dropped += 1
+            else:
+                resistors.append(fields[1:])
         elif fields[3:4] == ["cap_cmim"]:
             top, bottom = fields[1:3]
             p = params(fields[4:])
@@ -86,10 +94,13 @@ def merge(lines):
         devices.append("X%d %s %s cap_cmim w=%s l=%s%s m=%d"
                        % (len(devices), top, bottom, rest.pop("w"), rest.pop("l"),
                           "".join(" %s=%s" % kv for kv in rest.items()), units))
+    for fields in resistors:
+        devices.append("X%d %s" % (len(devices), " ".join(fields)))
     start = next(i for i, line in enumerate(out) if line.lower().startswith(".subckt")) + 1
     note = ["* written by layout/merge_parallel.py from Magic's extraction",
             "* %d MOS and %d MIM devices merged into %d; %d shorted dummies dropped"
-            % (sum(len(g) for g in mos.values()), sum(len(g) for g in mim.values()), len(devices), dropped)]
+            % (sum(len(g) for g in mos.values()), sum(len(g) for g in mim.values()),
+               len(devices) - len(resistors), dropped)]
     return out[:start] + note + devices + out[start:]
 
 
