@@ -31,7 +31,7 @@ coefficients:
 # Drawn leaves, each drawn by layout/NAME.py and signed off by
 # signoff/NAME.toml, where NAME is the cell without _leaf. GDS, extractions
 # and the merged netlists stay under build/.
-LEAVES      := integrator1_leaf
+LEAVES      := integrator1_leaf integrator2_leaf bias comparator clockgen levelshift
 
 layout:
 	@mkdir -p build/gds

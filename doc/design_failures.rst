@@ -584,6 +584,105 @@ ideal 10 uA references and loads it with the second integrator's input
 capacitance, and the row reads 62.9 deg at the fast corner (``signoff run
 signoff/integrator1.toml``, extracted).
 
+4.10 Capacitor units of the second integrator
+---------------------------------------------
+
+Cs2, Cref2 and Cint2 were first to be split into equal units for a common
+centroid. The kit's netgen set-up compares both the area and the perimeter
+of merged cap_cmim units within 1 %, and equal units can never match both
+for a capacitor that the schematic gives as one device. Each capacitor stays
+one MIM. The six capacitors sit in two rows of three, each pair
+point-symmetric about the array centre, inside a ring of 14 dummies, and the
+wiring into the column gaps is point-symmetric too.
+
+4.11 Pair and sinks of the second OTA
+-------------------------------------
+
+ota2's sinks have 7 fixed and 3 CMFB fingers a side and its pair 5
+two-finger units a side. With shared drains, odd counts cannot put both
+sides on one centroid. The pair is placed ABBAABBAAB and the sinks in a
+10-unit row chosen by search, mirrored with the halves swapped, which leaves
+a centroid offset of 0.1 unit on the pair and 0.2 finger pitch on the sinks.
+
+4.12 Well taps under thick oxide
+--------------------------------
+
+The first drawings of integrator2_leaf and the bias failed NW.e1: inside
+ThickGateOx an n-well must enclose its tap by 0.62 um, and the wells were
+drawn 0.5 and 0.6 um beyond the taps. Both wells now reach 0.7 um beyond
+them. The bias also failed M1.d on the middle node of its stacked pull-up,
+whose Metal1 was only the 0.3 um contact column, and that column now runs
+0.4 um further.
+
+4.13 Bias current on the drawn mirror fingers
+---------------------------------------------
+
+The bias is drawn with every NMOS mirror device in 1 um fingers and every
+PMOS one in 3 um fingers, four a device, so that the copies share the
+centroid of their diode, and with Mn2 in sixteen fingers of the same unit.
+On the first drawing the extracted bias gave 11.46 uA at typical against
+10.91 uA on the schematic, whose devices were one 4 um finger (Mn1) and four
+(Mn2), and 11.79 uA at the fast corner (``signoff sim signoff/bias.toml
+bias_startup``, extracted, against the schematic in the modulator's
+configuration). The narrower fingers change the gm of Mn1 for a given
+current. The schematic now gives every mirror device the fingers that are
+drawn, and XRr goes from 69.5 to 70.8 um, which centres the current at
+11.1 uA at typical, 8.53 uA at cold, 11.37 uA at slow and 11.44 uA at fast
+(ib1n, extracted), the same spread as before. The crossings of section 2.7
+were not run again on the new sizes.
+
+4.14 The bias alone in its own configuration
+--------------------------------------------
+
+signoff/bias.toml first ran the modulator's bias_startup deck, whose loads
+are ota1 and ota2. Kind analog refused the row, because those blocks are not
+drawn. benches/bias_startup_leaf.sp loads each output with its OTA's diode
+and one device that holds the gate area of every other device on that line,
+its drain held at 1.5 V, and reads a start time of 0.1756 us at typical
+against 0.1753 us with both OTAs.
+
+4.15 Coupling into the comparator's latch nodes
+-----------------------------------------------
+
+The first drawing of the comparator missed +1 mV at the slow corner and
+needed 2 mV to decide (``signoff sim signoff/comparator.toml
+comparator_decide``, extracted). d coupled 1.5 fF into outn against 0.2 fF
+from db into outp, because the latch-node lanes ran side by side with the
+output lanes. The latch-node lanes were parted with an avss shield lane
+between them, every crossing was put between avss shields, and the d and db
+crossing was moved above the PMOS.
+
+It still missed at slow. Averaging every coupling capacitor of the
+extraction between the two sides made it pass, and averaging single pairs
+showed that differences of 0.04 fF on the fall nodes (fall_p to inn against
+fall_n to inp, and fall_p to p1) turned the decision. They came from the
+fall tracks of the upper pair row crossing beside the pair, from the p1
+track running to one side only, and from lanes of unequal length. Each drain
+now has a lane on its own side, the lanes cross in the shielded band, the p1
+track runs to both sides, and the lanes are of equal length. The fall nodes'
+totals agree within 0.001 fF, and 0.1 mV decides correctly at slow.
+
+4.16 Two grounds on one substrate in the level shifter
+------------------------------------------------------
+
+The first extraction of the level shifter joined avss and dvss, because both
+domains tap the one substrate and the schematic keeps the grounds apart. The
+dvdd domain is now covered by the kit's digital-substrate markers, DigiBnd
+(16/0), which Magic reads, and DigiSub (60/0), which the kit's own LVS deck
+reads, so Magic gives that domain a substrate node of its own on dvss. The
+separation holds only for the extraction. There is no buried isolation under
+the domain, so the two grounds still meet through the substrate's
+resistance, and the kit's own LVS deck was not run on the marker.
+
+4.17 First rule check of the level shifter
+------------------------------------------
+
+The first drawing failed NW.e1 (the avdd well enclosed its taps by 0.6 um
+under thick oxide, section 4.12), pSD.b (a 0.23 um gap in the p implant
+between the two long latch PMOS, now filled) and V1.a with off-grid errors
+(the vias onto the pins of the kit's buffer sat on a 2.5 nm grid, now on the
+5 nm grid).
+
 5 Model and trim logic
 ======================
 

@@ -1,10 +1,10 @@
 .. ----------------------------------------------------------------------------
-.. layout.rst  drawn first integrator
+.. layout.rst  drawn leaves of the modulator
 .. ----------------------------------------------------------------------------
 
-===============================
-bohea-shaper first integrator
-===============================
+=============================
+bohea-shaper drawn leaves
+=============================
 
 The first integrator is drawn as the leaf ``integrator1_leaf`` by
 layout/integrator1.py, one klayout.db script on the kit's PCells (nmosHV,
@@ -87,3 +87,96 @@ cmgate) and brings the summing nodes sump and sumn out as ports. The straps
 that join each pair belong to integrator1.spice, the level above, and are not
 drawn, so their few femtofarads on nets that carry picofarads are left out of
 every extracted figure.
+
+4 Other drawn leaves
+====================
+
+Every other leaf is drawn by its own short script in layout/ on the same
+primitives (layout/primitives.py: rectangles, wires, via stacks, labels and
+PCell placement), with no router. integrator2.py reuses the switch cells and
+row helpers of integrator1.py, and bias.py its row helpers. Each leaf has a
+configuration of kind analog in signoff/ that judges it alone on its merged
+extraction, with DRC, LVS and one row, and the modulator's configuration
+simulates every extraction in place of its schematic. The table below gives
+each leaf with its row (``signoff run signoff/NAME.toml -j 1`` on the merged
+extraction of each, before the clean-clone CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size
+     - Wiring
+     - Row on the leaf alone
+     - Worst, at
+   * - integrator2_leaf
+     - 270.5 um by 202.0 um, 0.0546 mm2
+     - 977 fF
+     - ota2_phase_margin, at least 60 deg
+     - 76.2 deg, fast
+   * - comparator
+     - 21.2 um by 40.8 um, 0.00086 mm2
+     - 70 fF
+     - comparator_decision, at most 10 ns
+     - 2.17 ns, slow
+   * - clockgen
+     - 58.3 um by 19.0 um, 0.00111 mm2
+     - 67 fF
+     - clock_gap_min, at least 1 ns
+     - 1.24 ns, fast
+   * - levelshift
+     - 104.6 um by 22.2 um, 0.00232 mm2
+     - 108 fF
+     - levelshift_up, 0 failures
+     - 0 at every corner
+   * - bias
+     - 116.5 um by 28.7 um, 0.00334 mm2
+     - 261 fF
+     - bias_startup, at most 10 us, ramps of 1 and 100 us
+     - 0.19 us, cold
+
+integrator2_leaf follows the first integrator's floorplan, the switch row
+and ota2 under one channel and the capacitors above it. ota2's pair, sinks,
+cascodes, sources and tail halves are mirrored about one axis with n and p
+swapped. Cs2, Cref2 and Cint2 are one MIM each (design failure notes,
+section 4.10), in two rows of three with each pair point-symmetric about the
+array's centre, inside a ring of 14 dummies.
+
+The comparator's input pair is a cross-quad, and the latch halves, the
+isolating inverters and the SR latch are mirrored about the pair's axis. The
+latch-node lanes are parted by avss shields, and the fall nodes' coupling to
+the two sides agrees within 0.001 fF (design failure notes, section 4.15).
+Its planted fault, a patch that takes the gate of one finger of each
+cross-coupled NMOS from its own side, is refused by LVS.
+
+clockgen draws the two phase paths mirrored, so both phases see the same
+wiring. Its leaf bench loads each phase line with the charge it draws in the
+modulator.
+
+The level shifter places its six up-shifters as identical slices on a
+15.0 um pitch and its two down-shifters on a 7.2 um pitch, with the dvdd and
+avdd domains in wells and rails of their own. The kit's sg13g2_buf_1 is read
+from the kit's standard-cell GDS. The dvdd domain carries the kit's
+digital-substrate markers, so that the extraction keeps dvss apart from
+avss (design failure notes, section 4.16).
+
+The bias draws each mirror device as four fingers of the unit of its diode,
+placed o1 n1 st o2 and mirrored about the row centre, so every copy shares
+its diode's centroid, with a shorted dummy at each row end. XRr lies between
+two shorted rppd dummies. The schematic gives every mirror device the
+fingers that are drawn (design failure notes, section 4.13).
+
+.. image:: integrator2_layout.png
+   :width: 100%
+
+.. image:: comparator_layout.png
+   :width: 40%
+
+.. image:: clockgen_layout.png
+   :width: 60%
+
+.. image:: levelshift_layout.png
+   :width: 100%
+
+.. image:: bias_layout.png
+   :width: 100%

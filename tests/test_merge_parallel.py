@@ -32,3 +32,10 @@ def test_wiring_capacitance_is_kept():
 def test_unknown_device_fails():
     with pytest.raises(ValueError, match="unknown device"):
         merge_parallel.merge([".subckt leaf a b", "X0 a b rppd w=1u l=2u", ".ends leaf"])
+
+
+def test_resistors_are_kept_and_their_dummies_go():
+    text = (CASE.parent / "extracted_resistor.spice").read_text().splitlines()
+    merged = [line for line in merge_parallel.merge(text) if line.startswith("X")]
+    assert merged == ["X0 a a vss vss sg13_lv_nmos w=2u l=4u ng=2 ad=2p as=2p pd=4u ps=4u pre_layout=0",
+                      "X1 vss b vss rppd l=69.5u w=1u b=0"]

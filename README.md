@@ -8,7 +8,7 @@ The circuits are hand-written SPICE on the kit's sg13_hv MOS, rppd and cap_cmim 
 
 The analog part `modulator` holds every transistor block. The trim logic `trim_ctrl` (`logic/trim_ctrl.sv`, synthesised to sg13g2_stdcell by `flow/trim_flow.sh`) runs the production trim search. The transistor runs set the trim code and chop from the testbench through the level shifters, and the model runs the search with `trim_ctrl` in its loop. The datasheet is `doc/datasheet.rst`.
 
-Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports add the OTA's outputs apart from the nets of Cint, the CMFB sense capacitors and the next stage (otap, otan against outp, outn), the CMFB sense node apart from the sink gates (cmsense against cmgate), and the summing nodes (sump, sumn). The parents `integrator1` and `integrator2` join each pair into one net. The loop benches open the loops at these ports. The first integrator's leaf is drawn (`layout/integrator1.py`, `doc/layout.rst`).
+Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports add the OTA's outputs apart from the nets of Cint, the CMFB sense capacitors and the next stage (otap, otan against outp, outn), the CMFB sense node apart from the sink gates (cmsense against cmgate), and the summing nodes (sump, sumn). The parents `integrator1` and `integrator2` join each pair into one net. The loop benches open the loops at these ports. Every leaf is drawn by its own script in `layout/` (`doc/layout.rst`): both integrator leaves, the comparator, the clock generator, the level shifter and the bias.
 
 ```
  inp, inn ──▶[ integrator1 ]── x1 ──▶[ integrator2 ]── x2 ──▶[ comparator + SR ]── d ──┬──▶[ levelshift ]──▶ bitstream
@@ -23,7 +23,7 @@ Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports a
 
 ## 2 Results
 
-Every row of the specification is listed below with its limit. Every bench simulates the extracted first integrator (`integrator1_leaf`, drawn by `layout/integrator1.py`, capacitance only, with the parallel fingers and capacitor units that Magic lists apart merged by `layout/merge_parallel.py`) and the schematics of the other blocks with their estimated wire loads. The straps that join the leaf's loop-break pairs belong to the level above and are left out of every extracted figure. signoff labels the figures of the modulator configuration "on the schematic", since that configuration has no layout of its own; the netlist of each is the one named in this paragraph.
+Every row of the specification is listed below with its limit. Every bench of the clean-clone CI run named below simulated the extracted first integrator (`integrator1_leaf`, drawn by `layout/integrator1.py`, capacitance only, with the parallel fingers and capacitor units that Magic lists apart merged by `layout/merge_parallel.py`) and the schematics of the other blocks. The benches now simulate the merged extraction of every drawn leaf, and the estimated wire loads stay only on the top-level nets of `circuits/modulator.spice` (x2p, x2n, d, db and the phases), which no leaf's extraction holds. The straps that join the integrators' loop-break pairs belong to the level above and are left out of every extracted figure. signoff labels the figures of the modulator configuration "on the schematic", since that configuration has no layout of its own; the netlist of each is the one named in this paragraph.
 
 Every figure in the tables below comes from the clean-clone CI run of `make test` on bd37b8c (`.ci/run`), unless a row names another run. The modulator bench (`benches/modulator.py`) simulates the transistor deck `benches/modulator.sp` once for each corner and input, with reltol 2.5e-4 to 1.8 us and then 7e-4 with trtol 14, whose counts equal those of a run at reltol 2.5e-4 throughout at all 14 points (design failure notes, section 3.14). Where the run carries no mismatch sample, it then simulates the model on the same stimulus and counting window at its corner. The model rows come from the real-number model (`model/modulator_model.sv`, run with Verilator) with its parameters from the block benches of `model/parameters.py` at the same corner, on the extracted first integrator (the model bench `model/model_bench.py`, and `model_trim` for the gain error); the logic rows come from `trim_logic` and `trim_flow`, which run once. The model's SNDR is summed from 20 Hz to 24 kHz on the bitstream decimated by 64 with sinc^3 (design failure notes, section 5.6). The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
@@ -51,17 +51,18 @@ Every figure in the tables below comes from the clean-clone CI run of `make test
 | trim_setup_slack, trim_hold_slack | at least 0 ns | 27.136 ns, 0.124 ns | slow and fast with 5 % derate | met | trim_flow |
 | trim_route | 0 violations | 0 | 0 | met | trim_flow |
 
-The drawn first integrator has its own configuration, `signoff/integrator1.toml`, which judges the leaf alone at every corner on the merged netlist that every bench simulates (`build/extracted/integrator1_leaf_merged.spice`, named there as the leaf's `extracted` netlist). signoff checks that netlist against the schematic (131 devices and 39 ports match) and against the wiring capacitance of Magic's own extraction (2451 fF). The table below gives its figures (`signoff run signoff/integrator1.toml --only pex,lvs` and `signoff sim signoff/integrator1.toml ota1_loop --corner typical,fast`, extracted layout).
+Each drawn leaf has its own configuration in `signoff/`, which judges the leaf alone at every corner on the merged netlist that every bench simulates (`build/extracted/CELL_merged.spice`, named there as the leaf's `extracted` netlist), with DRC in the kit's KLayout deck, LVS against its schematic and one row. The table below gives them (first integrator: `signoff run signoff/integrator1.toml --only pex,lvs` and `signoff sim signoff/integrator1.toml ota1_loop --corner typical,fast`; the others: `signoff run signoff/NAME.toml -j 1` on the merged extraction, before the clean-clone CI run; extracted layout).
 
-| Item | Figure |
-|---|---|
-| DRC, the kit's KLayout deck | 0 errors |
-| LVS against `circuits/integrator1_leaf.spice` | match |
-| area | 362.5 um by 291.9 um, 0.106 mm2 |
-| ota1_phase_margin on the leaf alone, merged netlist | 64.9 deg at typical, 63.5 deg at fast (φ1), at least 60 |
-| planted layout fault (one Crefa unit drawn as a Cinp unit) | refused by LVS |
+| Leaf | Script | Size | DRC, LVS | Row on the leaf alone | Worst, at | Planted fault |
+|---|---|---|---|---|---|---|
+| `integrator1_leaf` | `layout/integrator1.py` | 362.5 um by 291.9 um, 0.106 mm2 | 0 errors, match | ota1_phase_margin, at least 60 deg | 63.5 deg, fast (φ1) | one Crefa unit drawn as a Cinp unit, refused by LVS |
+| `integrator2_leaf` | `layout/integrator2.py` | 270.5 um by 202.0 um, 0.0546 mm2 | 0 errors, match | ota2_phase_margin, at least 60 deg | 76.2 deg, fast | |
+| `comparator` | `layout/comparator.py` | 21.2 um by 40.8 um, 0.00086 mm2 | 0 errors, match | comparator_decision, at most 10 ns | 2.17 ns, slow | one latch finger's gate on its own side, refused by LVS |
+| `clockgen` | `layout/clockgen.py` | 58.3 um by 19.0 um, 0.00111 mm2 | 0 errors, match | clock_gap_min, at least 1 ns | 1.24 ns, fast | |
+| `bias` | `layout/bias.py` | 116.5 um by 28.7 um, 0.00334 mm2 | 0 errors, match | bias_startup, at most 10 us | 0.19 us, cold | |
+| `levelshift` | `layout/levelshift.py` | 104.6 um by 22.2 um, 0.00232 mm2 | 0 errors, match | levelshift_up, 0 failures | 0, every corner | |
 
-The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ideal 10 uA bias references and the second integrator's input as capacitors (0.27 pF in φ1, 0.02 pF in φ2), because bias and integrator2 are not drawn. That load puts Cs2 straight on the outputs without its sampling gate, so the margin at the fast corner reads 63.5 deg on the leaf alone against 65.6 deg with the real integrator2 leaf in the modulator configuration, both on the merged netlist. Magic's unmerged netlist read 62.9 deg on the leaf alone and 65.1 deg with integrator2 at fast, and a settling error of 69.5 uV at the slow corner against 75.5 uV on the merged netlist, so the merged figures are the ones reported. Every figure of the extracted first integrator in this file comes from the merged netlist, in both configurations.
+The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ideal 10 uA bias references and the second integrator's input as capacitors (0.27 pF in φ1, 0.02 pF in φ2), so that the leaf is judged alone. That load puts Cs2 straight on the outputs without its sampling gate, so the margin at the fast corner reads 63.5 deg on the leaf alone against 65.6 deg with the real integrator2 leaf in the modulator configuration, both on the merged netlist. Magic's unmerged netlist read 62.9 deg on the leaf alone and 65.1 deg with integrator2 at fast, and a settling error of 69.5 uV at the slow corner against 75.5 uV on the merged netlist, so the merged figures are the ones reported. Every figure of the extracted first integrator in this file comes from the merged netlist, in both configurations.
 
 The model's noise is an estimate from .noise, since ngspice has no periodic noise analysis: 12.9 to 16.3 uV rms from 20 Hz to 24 kHz, input-referred, of which 11.8 uV at typical is 1/f noise of ota1, six times its budget. That costs the stretch rows, and it stands on the pending list (stretch-noise). The project's own noise rows ask 97 dB of dynamic range and 94.5 dB of peak SNDR at every corner, for a part of the class of commodity audio converters (architecture, section 10.1); three sizing attempts on ota1 brought its flicker noise at slow from 13.2 to 8.2 uV on the schematic against a 3 uV share (design failure notes, section 2.8), so a chopper around ota1 comes next, and the rows stand on the pending list. The planted faults are four: the bias start-up device opened (bias_startup), one Crefa unit drawn as a Cinp unit (LVS), the ota2 cascode bias diode drawn 4 um wide in place of 0.5 um (peak_sndr falls to 76.3 dB at slow, model), and the trim threshold on the wrong side of 8192 (trim_bench, 24 failures).
 
@@ -122,7 +123,7 @@ The tests run the project's own tests, then `signoff run` on each configuration 
 
     make test
 
-`.ci/run` installs what the tests use and calls `make test`. `make layout` draws the first integrator into `build/gds/`, and `make extract` writes its extraction and the merged netlist that the benches simulate; the targets above run them first. One bench at one corner runs with `make bench BENCH=ota1_loop CORNER=slow`, and the model at one corner with `make model CORNER=slow`.
+`.ci/run` installs what the tests use and calls `make test`. `make layout` draws every drawn leaf into `build/gds/`, and `make extract` writes their extractions and the merged netlists that the benches simulate; the targets above run them first. One bench at one corner runs with `make bench BENCH=ota1_loop CORNER=slow`, and the model at one corner with `make model CORNER=slow`.
 
 The records outside CI run with `make crossings`, `make comparator-offset` and `make ota1-offset` (configuration `records/crossings.toml`, results in `doc/records.rst`), and `make offset-sigmas` writes the model's offset sigmas from them.
 
@@ -132,7 +133,7 @@ The table lists the parts of the repository.
 
 | Path | Contents |
 |---|---|
-| `layout/` | `integrator1.py`, which draws the first integrator's leaf, and `merge_parallel.py`, which merges the parallel devices of its extraction |
+| `layout/` | one script a drawn leaf (`integrator1.py`, `integrator2.py`, `comparator.py`, `clockgen.py`, `levelshift.py`, `bias.py`), the drawing primitives they share (`primitives.py`), and `merge_parallel.py`, which merges the parallel devices of each extraction |
 | `circuits/` | one SPICE subcircuit file a block, the integrator leaves with their parents, and `modulator.spice`, the analog top with estimated wire loads |
 | `benches/` | ngspice testbenches, each printing its figures as `name = number`; `modulator.py`, the command bench that simulates the modulator deck and then the model on its stimulus; and `density.py`, which counts the bits and reads the states of a modulator run |
 | `model/ntf.py` | Butterworth synthesis, the in-loop gain iteration and the capacitor mapping; writes `model/coefficients.txt` |
