@@ -299,8 +299,11 @@ runs of ones or zeros in its decimator.
 
 The table gives every row of the specification with its limit and its figure
 at each corner. It holds the rows of the specification and the project's own
-rows in the configuration ``signoff/modulator.toml``, and the row of the drawn
-first integrator alone in ``signoff/integrator1.toml``. Where a row is set at
+rows in the configuration ``signoff/modulator.toml``, and the row of each
+drawn leaf alone in its own configuration (``signoff/integrator1.toml``,
+``signoff/integrator2.toml``, ``signoff/comparator.toml``,
+``signoff/clockgen.toml``, ``signoff/levelshift.toml`` and
+``signoff/bias.toml``). Where a row is set at
 several inputs, the cell gives the figure nearest its limit with its input,
 and the mismatch column gives the worst of the fixed-seed samples at the
 typical corner. An empty cell is a corner at which the row is not set. A
@@ -318,9 +321,9 @@ The source column says what each figure was simulated on, as listed below.
      - The real-number SystemVerilog model, with its parameters taken from
        the block testbenches at the same corner
    * - extracted
-     - The drawn first integrator from its extracted layout (capacitance
-       only), with every other block from its schematic and estimated wire
-       loads, or the drawn block alone
+     - The drawn leaves from their extracted layouts (capacitance only),
+       with estimated wire loads on the top-level nets that no leaf holds,
+       or one drawn leaf alone
    * - schematic
      - The schematics of the blocks, with estimated wire loads
    * - logic

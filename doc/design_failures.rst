@@ -683,6 +683,15 @@ between the two long latch PMOS, now filled) and V1.a with off-grid errors
 (the vias onto the pins of the kit's buffer sat on a 2.5 nm grid, now on the
 5 nm grid).
 
+4.18 First rule check of the clock generator
+--------------------------------------------
+
+The first drawing of the clock generator gave 110 off-grid Metal2, Via2 and
+Metal3 shapes, because each output pin sat at the mean of the NMOS and PMOS
+drain centres, on a 2.5 nm grid. The pins now sit on the NMOS drain centre.
+Two M1.d errors came from a single Via1 on the 0.3 um drain of the slow
+inverter's NMOS, whose Metal1 is now padded to 0.29 um by 0.4 um.
+
 5 Model and trim logic
 ======================
 

@@ -93,8 +93,9 @@ every extracted figure.
 
 Every other leaf is drawn by its own short script in layout/ on the same
 primitives (layout/primitives.py: rectangles, wires, via stacks, labels and
-PCell placement), with no router. integrator2.py reuses the switch cells and
-row helpers of integrator1.py, and bias.py its row helpers. Each leaf has a
+PCell placement), with no router. integrator2.py draws its switch part,
+capacitor dummy ring and floorplan with the functions of integrator1.py on
+its own tables, and bias.py uses the row helpers of integrator1.py. Each leaf has a
 configuration of kind analog in signoff/ that judges it alone on its merged
 extraction, with DRC, LVS and one row, and the modulator's configuration
 simulates every extraction in place of its schematic. The table below gives

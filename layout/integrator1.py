@@ -616,6 +616,27 @@ def caps_stub(cell, pins, net, x, y_top, width=0.6):
 
 
 # ---------------------------------------------------------------- unit array
+def caps_ring(cell, slot, ring, w, l, size=CAPS_SLOT):
+    """Dummy units of w by l on the slots of ring, whose plates are size
+    wide, both plates of each joined to its neighbours in the ring."""
+    for j, i in ring:
+        sx, sy = slot(j, i)
+        caps_mim(cell, w, l, sx + 0.6, sy + 0.6)
+    mid = size / 2
+    for j, i in ring:
+        sx, sy = slot(j, i)
+        if (j + 1, i) in ring:
+            nx = slot(j + 1, i)[0]
+            rect(cell, "Metal5", sx + size - 0.5, sy + mid - 1.0, nx + 0.5, sy + mid + 1.0)
+            rect(cell, "TopMetal1", sx + size - 1.3, sy + mid - 1.0, nx + 1.3, sy + mid + 1.0)
+            caps_cut(cell, (sx + size + nx) / 2, sy + mid, "Metal5", "TopMetal1", 0.21)
+        if (j, i + 1) in ring:
+            ny = slot(j, i + 1)[1]
+            rect(cell, "Metal5", sx + mid - 1.0, sy + size - 0.5, sx + mid + 1.0, ny + 0.5)
+            rect(cell, "TopMetal1", sx + mid - 1.0, sy + size - 1.3, sx + mid + 1.0, ny + 1.3)
+            caps_cut(cell, sx + mid, (sy + size + ny) / 2, "Metal5", "TopMetal1", 0.21)
+
+
 def caps_array(cell, pins, xa, ya, bus_span):
     def slot(j, i):
         return xa + (j + 1) * CAPS_PITCH, ya + (i + 1) * CAPS_PITCH
@@ -625,22 +646,8 @@ def caps_array(cell, pins, xa, ya, bus_span):
 
     # dummy ring, both plates on avss
     ring = [(j, i) for j in range(-1, 5) for i in range(-1, 5) if j in (-1, 4) or i in (-1, 4)]
-    for j, i in ring:
-        sx, sy = slot(j, i)
-        caps_mim(cell, CIN_SIZE[0], CIN_SIZE[1], sx + 0.6, sy + 0.6)
+    caps_ring(cell, slot, ring, *CIN_SIZE)
     mid = CAPS_SLOT / 2
-    for j, i in ring:
-        sx, sy = slot(j, i)
-        if (j + 1, i) in ring:
-            nx = slot(j + 1, i)[0]
-            rect(cell, "Metal5", sx + CAPS_SLOT - 0.5, sy + mid - 1.0, nx + 0.5, sy + mid + 1.0)
-            rect(cell, "TopMetal1", sx + CAPS_SLOT - 1.3, sy + mid - 1.0, nx + 1.3, sy + mid + 1.0)
-            caps_cut(cell, (sx + CAPS_SLOT + nx) / 2, sy + mid, "Metal5", "TopMetal1", 0.21)
-        if (j, i + 1) in ring:
-            ny = slot(j, i + 1)[1]
-            rect(cell, "Metal5", sx + mid - 1.0, sy + CAPS_SLOT - 0.5, sx + mid + 1.0, ny + 0.5)
-            rect(cell, "TopMetal1", sx + mid - 1.0, sy + CAPS_SLOT - 1.3, sx + mid + 1.0, ny + 1.3)
-            caps_cut(cell, sx + mid, (sy + CAPS_SLOT + ny) / 2, "Metal5", "TopMetal1", 0.21)
 
     # ring to avss, also tied to the substrate so that it is the trim's avss
     sx, sy = slot(-1, -1)
@@ -1152,11 +1159,11 @@ SUMMING_PIN = {"p1": 0, "tinp": 0, "sump": 1, "tra": 2, "trb": 5,
 # ---------------------------------------------------------------- part cell
 
 
-def summing_switches(ly, part, x):
+def summing_switches(ly, part, x, summing=SUMMING):
     """Places the summing switches from x on. Returns their right end and
     the foot (x, y, cell index) of every riser by net."""
     cells, feet = {}, {}
-    for k, (names, nets, fingers, outer) in enumerate(SUMMING):
+    for k, (names, nets, fingers, outer) in enumerate(summing):
         if (fingers, outer) not in cells:
             cells[fingers, outer] = nswitch_cell(ly, fingers, outer)
         cell, width, ports = cells[fingers, outer]
@@ -1173,17 +1180,20 @@ def summing_switches(ly, part, x):
     return x, feet
 
 
-def draw_switches(ly):
+def draw_switches(ly, name="switches_part_body", row=ROW, summing=SUMMING, summing_row=SUMMING_ROW,
+                  summing_pin=SUMMING_PIN, internal=INTERNAL):
+    """The switch part of a leaf from its tables of switches, summing
+    switches and their tracks, the first integrator's by default."""
     makers = {"tgate": tgate_cell, "nor2_hv": nor2_cell}
     kinds = {kind: makers[kind](ly) for kind in makers}
-    part = ly.create_cell("switches_part_body")
+    part = ly.create_cell(name)
 
     # power stubs and the device row
     left_avss = (0.0, POWER_W)
     left_avdd = (POWER_W + 0.8, 2 * POWER_W + 0.8)
     x = left_avdd[1] + 0.8
     risers = {}
-    for name, kind, nets in ROW:
+    for name, kind, nets in row:
         if name == "gap":
             rect(part, "ThickGateOx", x, Y_DEV - 0.62, x + kind, Y_DEV + 5.62)
             x += kind
@@ -1197,7 +1207,7 @@ def draw_switches(ly):
     # summing switches after a stub for p2
     x_p2 = x + 0.6
     x_sum = x_p2 + RISER_PITCH - GATE_X
-    x, feet = summing_switches(ly, part, x_sum)
+    x, feet = summing_switches(ly, part, x_sum, summing)
     for net in ("ptd", "ptdb"):
         feet[net] += [(xr, Y_PORT - 0.5, None) for xr in risers.pop(net)]
     feet["p2"].append((x_p2, Y_SUMMING + TRACK_PITCH, "stub"))
@@ -1220,13 +1230,13 @@ def draw_switches(ly):
             rows.append(spans[net][1])
     y_track0 = Y_PORT + 0.6
     y_high = max(y_track0 + (len(rows) - 1) * TRACK_PITCH,
-                 Y_SUMMING + max(max(r) for r in SUMMING_ROW.values()) * TRACK_PITCH)
+                 Y_SUMMING + max(max(r) for r in summing_row.values()) * TRACK_PITCH)
     y_top = y_high + 1.6
 
     # pin columns
     pin_x = {}
     for net, xs in risers.items():
-        if net in INTERNAL:
+        if net in internal:
             continue
         middle = (min(xs) + max(xs)) / 2
         pin_x[net] = min(xs, key=lambda v: abs(v - middle))
@@ -1244,7 +1254,7 @@ def draw_switches(ly):
             riser(part, xr, Y_PORT, top)
 
     # summing rows, risers and stubs
-    for net, levels in SUMMING_ROW.items():
+    for net, levels in summing_row.items():
         if net == "avss":
             continue
         ys = [Y_SUMMING + level * TRACK_PITCH for level in levels]
@@ -1254,7 +1264,7 @@ def draw_switches(ly):
         for xr, foot, k in feet[net]:
             for y in ys:
                 via23(part, xr, y)
-            pin = k == "stub" or (net in SUMMING_PIN and SUMMING_PIN[net] == k)
+            pin = k == "stub" or (net in summing_pin and summing_pin[net] == k)
             if pin:
                 pin_x[net] = xr
             rect(part, "Metal2", xr - SUMMING_W / 2, foot, xr + SUMMING_W / 2,
@@ -1263,7 +1273,7 @@ def draw_switches(ly):
                 riser(part, xr, y_top - 1.0, y_top)
 
     # avss shield between the clock rows and the summing rows
-    y = Y_SUMMING + SUMMING_ROW["avss"][0] * TRACK_PITCH
+    y = Y_SUMMING + summing_row["avss"][0] * TRACK_PITCH
     rect(part, "Metal3", x_sum, y - TRACK_W / 2, sum(right_avss) / 2 + 0.3, y + TRACK_W / 2)
     via23(part, sum(right_avss) / 2, y)
 
@@ -1361,13 +1371,10 @@ def origin(cell):
     return -box.left, -box.bottom, box.width(), box.height()
 
 
-def integrator1_leaf(ly):
-    top = ly.create_cell("integrator1_leaf")
-    ota, ota_pins = draw_ota(ly)
-    switches, switch_pins = draw_switches(ly)
-    caps, caps_pins = draw_caps(ly)
-
-    # switches and ota1 side by side under the channel, tops aligned
+def assemble(top, switches, switch_pins, ota, ota_pins, caps, caps_pins, order):
+    """Places the switch part and the OTA side by side under the channel,
+    tops aligned, and the capacitors over it, centred on it. Returns the
+    channel's tracks and the height of the parts below it."""
     sx, sy, sw, sh = origin(switches)
     ox, oy, ow, oh = origin(ota)
     height = max(sh, oh)
@@ -1381,8 +1388,18 @@ def integrator1_leaf(ly):
     box = caps.dbbox()
     cx = (ow + PART_GAP + sw - box.width()) / 2 - box.left
     tracks, (cy,) = channel(top, [(switch_pins, sx, sy), (ota_pins, ox, oy)],
-                            [(caps_pins, cx, box.bottom)], TRACKS, height)
+                            [(caps_pins, cx, box.bottom)], order, height)
     top.insert(pya.DCellInstArray(caps.cell_index(), pya.DTrans(pya.DVector(cx, cy))))
+    return tracks, height
+
+
+def integrator1_leaf(ly):
+    top = ly.create_cell("integrator1_leaf")
+    ota, ota_pins = draw_ota(ly)
+    switches, switch_pins = draw_switches(ly)
+    caps, caps_pins = draw_caps(ly)
+
+    tracks, height = assemble(top, switches, switch_pins, ota, ota_pins, caps, caps_pins, TRACKS)
 
     # port labels on the tracks, and pads for the unused true trim lines
     left = min(t[0] for t in tracks.values())

@@ -8,12 +8,10 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from primitives import new_layout, rect, via, label, ntap, ptap, cmim, via23, write  # noqa: E402
+from primitives import new_layout, rect, via, label, ntap, ptap, cmim, write  # noqa: E402
 from integrator1 import (SLOTS, row_width, mos_row, fan_out, lane, tap23, tap34,  # noqa: E402
-                         band_via, unit_row, nswitch_cell, tgate_cell, nor2_cell, riser,
-                         channel, caps_cut, caps_mim, caps_snap, origin,
-                         Y_AVSS, Y_AVDD, Y_DEV, Y_PORT, RISER_W, RISER_PITCH, TRACK_W,
-                         TRACK_PITCH, GATE_X, SUMMING_W, POWER_W)
+                         band_via, unit_row, draw_switches, riser,
+                         assemble, caps_cut, caps_mim, caps_ring, caps_snap)
 
 
 # ================================================================ ota2 and its CMFB
@@ -419,22 +417,8 @@ def draw_caps(ly):
 
     # dummy ring, both plates on avss
     ring = [(j, i) for j in range(-1, 4) for i in range(-1, 3) if j in (-1, 3) or i in (-1, 2)]
-    for j, i in ring:
-        sx, sy = slot(j, i)
-        caps_mim(cell, CINT_SIDE, CINT_SIDE, sx + 0.6, sy + 0.6)
+    caps_ring(cell, slot, ring, CINT_SIDE, CINT_SIDE, CAPS_SLOT)
     half = CAPS_SLOT / 2
-    for j, i in ring:
-        sx, sy = slot(j, i)
-        if (j + 1, i) in ring:
-            nx = slot(j + 1, i)[0]
-            rect(cell, "Metal5", sx + CAPS_SLOT - 0.5, sy + half - 1.0, nx + 0.5, sy + half + 1.0)
-            rect(cell, "TopMetal1", sx + CAPS_SLOT - 1.3, sy + half - 1.0, nx + 1.3, sy + half + 1.0)
-            caps_cut(cell, (sx + CAPS_SLOT + nx) / 2, sy + half, "Metal5", "TopMetal1", 0.21)
-        if (j, i + 1) in ring:
-            ny = slot(j, i + 1)[1]
-            rect(cell, "Metal5", sx + half - 1.0, sy + CAPS_SLOT - 0.5, sx + half + 1.0, ny + 0.5)
-            rect(cell, "TopMetal1", sx + half - 1.0, sy + CAPS_SLOT - 1.3, sx + half + 1.0, ny + 1.3)
-            caps_cut(cell, sx + half, (sy + CAPS_SLOT + ny) / 2, "Metal5", "TopMetal1", 0.21)
 
     # ring to avss
     sx, sy = slot(-1, -1)
@@ -491,19 +475,20 @@ ROW = [
 ]
 PORTS = {"tgate": "a b on onb", "nor2_hv": "a b out"}
 
-# Summing-node switches, nets in the order a b on, with the terminal on the
-# cell edge. Every second cell is mirrored so that risers of one net meet.
+# Summing-node switches of two 5 um fingers, nets in the order a b on, with
+# the terminal on the cell edge. Every second cell is mirrored so that
+# risers of one net meet.
 SUMMING = [
-    ("Xtsp1", "tsp vcm p1",   "a"),
-    ("Xtsp2", "tsp sump p2",  "a"),
-    ("Xrtap", "tra sump ptd",  "b"),
-    ("Xrtbp", "trb sump ptdb", "b"),
-    ("Xrta1", "tra vcm p1",   "b"),
-    ("Xrtb1", "trb vcm p1",   "b"),
-    ("Xrtan", "tra sumn ptdb", "b"),
-    ("Xrtbn", "trb sumn ptd",  "b"),
-    ("Xtsn2", "tsn sumn p2",  "a"),
-    ("Xtsn1", "tsn vcm p1",   "a"),
+    ("Xtsp1", "tsp vcm p1",    2, "a"),
+    ("Xtsp2", "tsp sump p2",   2, "a"),
+    ("Xrtap", "tra sump ptd",  2, "b"),
+    ("Xrtbp", "trb sump ptdb", 2, "b"),
+    ("Xrta1", "tra vcm p1",    2, "b"),
+    ("Xrtb1", "trb vcm p1",    2, "b"),
+    ("Xrtan", "tra sumn ptdb", 2, "b"),
+    ("Xrtbn", "trb sumn ptd",  2, "b"),
+    ("Xtsn2", "tsn sumn p2",   2, "a"),
+    ("Xtsn1", "tsn vcm p1",    2, "a"),
 ]
 # Metal3 rows over the summing switches, from the bottom, with the clocks
 # under an avss shield and vcm rows between tra, trb and the summing nodes.
@@ -513,137 +498,6 @@ SUMMING_ROW = {"p1": [0], "p2": [1], "ptd": [2], "ptdb": [3], "avss": [4],
                "vcm": [7, 9], "tra": [8], "trb": [10]}
 # cell whose riser of each net is the pin, p2 has its own stub on the left
 SUMMING_PIN = {"p1": 0, "tsp": 0, "sump": 1, "tra": 2, "trb": 5, "sumn": 8, "tsn": 9, "vcm": 9}
-
-
-def summing_switches(ly, part, x):
-    """Places the summing switches from x on. Returns their right end and
-    the foot (x, y, cell index) of every riser by net."""
-    cells, feet = {}, {}
-    for k, (name, nets, outer) in enumerate(SUMMING):
-        if outer not in cells:
-            cells[outer] = nswitch_cell(ly, 2, outer)
-        cell, width, ports = cells[outer]
-        mirrored = k % 2 == 1
-        if mirrored:
-            trans = pya.DTrans(pya.DTrans.M90, pya.DVector(x + width, 0))
-        else:
-            trans = pya.DTrans(pya.DVector(x, 0))
-        part.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        for port, net in zip(("a", "b", "on"), nets.split()):
-            px, py = ports[port]
-            feet.setdefault(net, []).append((x + width - px if mirrored else x + px, py, k))
-        x += width
-    return x, feet
-
-
-def draw_switches(ly):
-    makers = {"tgate": tgate_cell, "nor2_hv": nor2_cell}
-    kinds = {kind: makers[kind](ly) for kind in makers}
-    part = ly.create_cell("switches2_part_body")
-
-    # power stubs and the device row
-    left_avss = (0.0, POWER_W)
-    left_avdd = (POWER_W + 0.8, 2 * POWER_W + 0.8)
-    x = left_avdd[1] + 0.8
-    risers = {}
-    for name, kind, nets in ROW:
-        if name == "gap":
-            rect(part, "ThickGateOx", x, Y_DEV - 0.62, x + kind, Y_DEV + 5.62)
-            x += kind
-            continue
-        cell, width, ports = kinds[kind]
-        part.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, 0))))
-        for port, net in zip(PORTS[kind].split(), nets.split()):
-            risers.setdefault(net, []).append(x + ports[port])
-        x += width
-
-    # summing switches after a stub for p2
-    x_p2 = x + 0.6
-    x_sum = x_p2 + RISER_PITCH - GATE_X
-    x, feet = summing_switches(ly, part, x_sum)
-    for net in ("ptd", "ptdb"):
-        feet[net] += [(xr, Y_PORT - 0.5, None) for xr in risers.pop(net)]
-    feet["p2"].append((x_p2, Y_SUMMING + TRACK_PITCH, "stub"))
-    right_avdd = (x + 0.8, x + 0.8 + POWER_W)
-    right_avss = (right_avdd[1] + 0.8, right_avdd[1] + 0.8 + POWER_W)
-    x_end = right_avss[1]
-
-    # the other nets with more than one riser get a packed Metal3 track
-    spans = {net: (min(xs), max(xs)) for net, xs in risers.items() if len(xs) > 1}
-    rows = []
-    track = {}
-    for net in sorted(spans, key=lambda n: spans[n][0]):
-        for i, end in enumerate(rows):
-            if spans[net][0] - end > 1.2:
-                rows[i] = spans[net][1]
-                track[net] = i
-                break
-        else:
-            track[net] = len(rows)
-            rows.append(spans[net][1])
-    y_track0 = Y_PORT + 0.6
-    y_high = max(y_track0 + (len(rows) - 1) * TRACK_PITCH,
-                 Y_SUMMING + max(max(r) for r in SUMMING_ROW.values()) * TRACK_PITCH)
-    y_top = y_high + 1.6
-
-    # pin columns
-    pin_x = {}
-    for net, xs in risers.items():
-        middle = (min(xs) + max(xs)) / 2
-        pin_x[net] = min(xs, key=lambda v: abs(v - middle))
-
-    # risers, tracks and stubs
-    for net, xs in risers.items():
-        y = y_track0 + track[net] * TRACK_PITCH if net in track else None
-        if y is not None:
-            x1, x2 = spans[net]
-            rect(part, "Metal3", x1 - 0.3, y - TRACK_W / 2, x2 + 0.3, y + TRACK_W / 2)
-        for xr in xs:
-            if y is not None:
-                via23(part, xr, y)
-            top = y_top if pin_x.get(net) == xr else y + TRACK_W / 2
-            riser(part, xr, Y_PORT, top)
-
-    # summing rows, risers and stubs
-    for net, levels in SUMMING_ROW.items():
-        if net == "avss":
-            continue
-        ys = [Y_SUMMING + level * TRACK_PITCH for level in levels]
-        xs = [f[0] for f in feet[net]]
-        for y in ys:
-            rect(part, "Metal3", min(xs) - 0.3, y - TRACK_W / 2, max(xs) + 0.3, y + TRACK_W / 2)
-        for xr, foot, k in feet[net]:
-            for y in ys:
-                via23(part, xr, y)
-            pin = k == "stub" or (net in SUMMING_PIN and SUMMING_PIN[net] == k)
-            if pin:
-                pin_x[net] = xr
-            rect(part, "Metal2", xr - SUMMING_W / 2, foot, xr + SUMMING_W / 2,
-                 y_top if pin else max(ys) + TRACK_W / 2)
-            if pin:
-                riser(part, xr, y_top - 1.0, y_top)
-
-    # avss shield between the clock rows and the summing rows
-    y = Y_SUMMING + SUMMING_ROW["avss"][0] * TRACK_PITCH
-    rect(part, "Metal3", x_sum, y - TRACK_W / 2, sum(right_avss) / 2 + 0.3, y + TRACK_W / 2)
-    via23(part, sum(right_avss) / 2, y)
-
-    # rails and power stubs
-    rect(part, "Metal1", 0.0, Y_AVSS[0], x_end, Y_AVSS[1])
-    rect(part, "Metal2", left_avdd[0], Y_AVDD[0], right_avdd[1], Y_AVDD[1])
-    for x1, x2 in (left_avss, right_avss):
-        # three rows of cuts only, because larger Via1 arrays need wider spacing (V1.b1)
-        via(part, x1 + 0.15, Y_AVSS[0] + 0.4, x2 - 0.15, Y_AVSS[1] - 0.4, "Metal1", "Metal2")
-        rect(part, "Metal2", x1, Y_AVSS[0], x2, y_top)
-    for x1, x2 in (left_avdd, right_avdd):
-        rect(part, "Metal2", x1, Y_AVDD[0], x2, y_top)
-
-    pins = [("avss",) + (x1, y_top - 1.0, x2, y_top) for x1, x2 in (left_avss, right_avss)]
-    pins += [("avdd",) + (x1, y_top - 1.0, x2, y_top) for x1, x2 in (left_avdd, right_avdd)]
-    for net, xp in pin_x.items():
-        pins.append((net, xp - RISER_W / 2, y_top - 1.0, xp + RISER_W / 2, y_top))
-    pins.sort(key=lambda p: p[1])
-    return part, pins
 
 
 # ================================================================ leaf
@@ -656,31 +510,15 @@ LEAF_PORTS = ("avdd avss inp inn vrefp vrefn vcm outp outn p1 p1b p1d p1db p2 p2
 TRACKS = ("avss p1 p1b p1d p1db p2 p2b p2d p2db d db ibn ibp avdd inp inn vrefp vrefn "
           "bsp bsn bra brb cmsense cmgate otan outn | tsn | sumn | trb | vcm | tra | sump | tsp "
           "| outp otap").split()
-PART_GAP = 10.0
 
 
 def integrator2_leaf(ly):
     top = ly.create_cell("integrator2_leaf")
     ota, ota_pins = draw_ota(ly)
-    switches, switch_pins = draw_switches(ly)
+    switches, switch_pins = draw_switches(ly, "switches2_part_body", ROW, SUMMING, SUMMING_ROW, SUMMING_PIN, set())
     caps, caps_pins = draw_caps(ly)
 
-    # switches and ota2 side by side under the channel, tops aligned
-    sx, sy, sw, sh = origin(switches)
-    ox, oy, ow, oh = origin(ota)
-    height = max(sh, oh)
-    sy += height - sh
-    ox += sw + PART_GAP
-    oy += height - oh
-    top.insert(pya.DCellInstArray(switches.cell_index(), pya.DTrans(pya.DVector(sx, sy))))
-    top.insert(pya.DCellInstArray(ota.cell_index(), pya.DTrans(pya.DVector(ox, oy))))
-
-    # capacitors over the channel, centred on it
-    box = caps.dbbox()
-    cx = (ow + PART_GAP + sw - box.width()) / 2 - box.left
-    tracks, (cy,) = channel(top, [(switch_pins, sx, sy), (ota_pins, ox, oy)],
-                            [(caps_pins, cx, box.bottom)], TRACKS, height)
-    top.insert(pya.DCellInstArray(caps.cell_index(), pya.DTrans(pya.DVector(cx, cy))))
+    tracks, _ = assemble(top, switches, switch_pins, ota, ota_pins, caps, caps_pins, TRACKS)
 
     # port labels on the tracks
     for net in LEAF_PORTS:
