@@ -692,6 +692,26 @@ drain centres, on a 2.5 nm grid. The pins now sit on the NMOS drain centre.
 Two M1.d errors came from a single Via1 on the 0.3 um drain of the slow
 inverter's NMOS, whose Metal1 is now padded to 0.29 um by 0.4 um.
 
+4.19 Planted faults in blocks that are now drawn
+------------------------------------------------
+
+The bias start-up fault and the ota2 fault of the modulator's configuration
+patched only the schematics. Once the bias and the second integrator are
+simulated from their extractions, signoff refuses a patched schematic
+beside an extraction that no longer matches it, and the bench gives no
+value. The bias fault now patches the schematic and the script alike, and
+its build is make extract, so the benches simulate the extraction of the
+faulty bias (bias_startup reads 1000 us at typical on the patched copy).
+
+The ota2 fault, XMnc 4 um wide in place of 0.5 um, can't be drawn in its
+place: drawn 4 um wide, or as eight 0.5 um fingers, it shorts or opens
+the CMFB switches and rails beside it (LVS on the patched copy). A 0.45 um
+length in place of 1.4 um fits and takes ota2's DC gain from 74.3 to
+52.6 dB at the slow corner (ota2_loop, extracted), but the model then reads
+91.14 dB of peak SNDR at slow, so the model bench does not catch it (model
+at slow on the patched copy). The schematic-only fault stays as it was and
+is listed as a miss until a slip is drawn that the model bench must catch.
+
 5 Model and trim logic
 ======================
 

@@ -64,7 +64,7 @@ Each drawn leaf has its own configuration in `signoff/`, which judges the leaf a
 
 The leaf alone is judged by `benches/ota1_loop_leaf.sp`, the loop bench with ideal 10 uA bias references and the second integrator's input as capacitors (0.27 pF in φ1, 0.02 pF in φ2), so that the leaf is judged alone. That load puts Cs2 straight on the outputs without its sampling gate, so the margin at the fast corner reads 63.5 deg on the leaf alone against 65.6 deg with the real integrator2 leaf in the modulator configuration, both on the merged netlist. Magic's unmerged netlist read 62.9 deg on the leaf alone and 65.1 deg with integrator2 at fast, and a settling error of 69.5 uV at the slow corner against 75.5 uV on the merged netlist, so the merged figures are the ones reported. Every figure of the extracted first integrator in this file comes from the merged netlist, in both configurations.
 
-The model's noise is an estimate from .noise, since ngspice has no periodic noise analysis: 12.9 to 16.3 uV rms from 20 Hz to 24 kHz, input-referred, of which 11.8 uV at typical is 1/f noise of ota1, six times its budget. That costs the stretch rows, and it stands on the pending list (stretch-noise). The project's own noise rows ask 97 dB of dynamic range and 94.5 dB of peak SNDR at every corner, for a part of the class of commodity audio converters (architecture, section 10.1); three sizing attempts on ota1 brought its flicker noise at slow from 13.2 to 8.2 uV on the schematic against a 3 uV share (design failure notes, section 2.8), so a chopper around ota1 comes next, and the rows stand on the pending list. The planted faults are four: the bias start-up device opened (bias_startup), one Crefa unit drawn as a Cinp unit (LVS), the ota2 cascode bias diode drawn 4 um wide in place of 0.5 um (peak_sndr falls to 76.3 dB at slow, model), and the trim threshold on the wrong side of 8192 (trim_bench, 24 failures).
+The model's noise is an estimate from .noise, since ngspice has no periodic noise analysis: 12.9 to 16.3 uV rms from 20 Hz to 24 kHz, input-referred, of which 11.8 uV at typical is 1/f noise of ota1, six times its budget. That costs the stretch rows, and it stands on the pending list (stretch-noise). The project's own noise rows ask 97 dB of dynamic range and 94.5 dB of peak SNDR at every corner, for a part of the class of commodity audio converters (architecture, section 10.1); three sizing attempts on ota1 brought its flicker noise at slow from 13.2 to 8.2 uV on the schematic against a 3 uV share (design failure notes, section 2.8), so a chopper around ota1 comes next, and the rows stand on the pending list. The planted faults are five: the bias start-up device opened (bias_startup), one Crefa unit drawn as a Cinp unit (LVS), one finger of each cross-coupled comparator NMOS with its gate on its own side (LVS), the ota2 cascode bias diode drawn 4 um wide in place of 0.5 um in the schematic alone (peak_sndr fell to 76.3 dB at slow, model, while the second integrator was simulated from its schematic; with the leaf drawn it is a listed miss, design failure notes, section 4.19), and the trim threshold on the wrong side of 8192 (trim_bench, 24 failures).
 
 The project adds its own rows for the trim and chop paths, the block budgets and the model. The transistor rows run at every corner on the extraction, except the mismatch rows, which run 5 fixed-seed samples at typical.
 
