@@ -304,9 +304,12 @@ the status says which part is done.
      - serious
      - The model fault sits in a block that stays schematic.
      - the fault entry naming a model row
-     - the layout fault is a patch to layout/integrator1.py that LVS refuses
-       (signoff/integrator1.toml); the model fault waits for the model and
-       will sit in a block that stays schematic
+     - the layout faults are patches to layout/integrator1.py and
+       layout/comparator.py that LVS refuses; every block is now drawn, so
+       the model fault in ota2's schematic no longer reaches the simulated
+       extraction and is a listed miss (modulator:faults:ota2_cascode_bias_wide
+       on the pending list), and the bias fault patches the schematic and the
+       drawn bias alike (design failure notes, section 4.19)
    * - R17
      - A largest-passing-input figure hides a band of failures below 0.7.
      - serious
