@@ -206,14 +206,17 @@ let tcp_b = 180/pi*ph(tc_b)
 let gdb_a = db({$run1}.gain_a)
 let gdb_b = db({$run1}.gain_b)
 
-meas ac fc_phi1 when tdm_a=0 fall=1
-meas ac fc_phi2 when tdm_b=0 fall=1
-meas ac fcm_phi1 when tcm_a=0 fall=1
-meas ac fcm_phi2 when tcm_b=0 fall=1
-meas ac ph_phi1 find tdp_a when tdm_a=0 fall=1
-meas ac ph_phi2 find tdp_b when tdm_b=0 fall=1
-meas ac phc_phi1 find tcp_a when tcm_a=0 fall=1
-meas ac phc_phi2 find tcp_b when tcm_b=0 fall=1
+* With every leaf extracted, the phase 1 loop gain dips through 0 dB near
+* 7 Hz at the slow, cold and fast corners, far below the DC paths' corner,
+* so crossovers are searched from 1 kHz up, as in ota1_loop.
+meas ac fc_phi1 when tdm_a=0 fall=1 from=1k
+meas ac fc_phi2 when tdm_b=0 fall=1 from=1k
+meas ac fcm_phi1 when tcm_a=0 fall=1 from=1k
+meas ac fcm_phi2 when tcm_b=0 fall=1 from=1k
+meas ac ph_phi1 find tdp_a when tdm_a=0 fall=1 from=1k
+meas ac ph_phi2 find tdp_b when tdm_b=0 fall=1 from=1k
+meas ac phc_phi1 find tcp_a when tcm_a=0 fall=1 from=1k
+meas ac phc_phi2 find tcp_b when tcm_b=0 fall=1 from=1k
 meas ac g_phi1 find gdb_a at=10
 meas ac g_phi2 find gdb_b at=10
 

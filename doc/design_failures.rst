@@ -712,6 +712,20 @@ length in place of 1.4 um fits and takes ota2's DC gain from 74.3 to
 at slow on the patched copy). The schematic-only fault stays as it was and
 is listed as a miss until a slip is drawn that the model bench must catch.
 
+4.20 A false crossover of ota2's loop gain near 7 Hz
+----------------------------------------------------
+
+In the clean-clone CI run of 0ad58e0, with every leaf extracted, the
+modulator's ota2_loop read a phase 1 crossover near 7 Hz at the slow, cold
+and fast corners, and margins of 25.4, 28.3 and -36.3 deg there, against
+77.8 deg at typical, while the leaf's own bench read 76.2 deg or more at
+every corner. The loop gain at 10 Hz was still 72.8 to 74.3 dB, so the
+measure had found a dip below 0 dB far under the real crossover, as ota1_loop
+had in section 4.6. The crossover measures of ota2_loop now search from
+1 kHz up, and the row reads 76.2 to 79.5 deg over the four corners
+(``signoff sim signoff/modulator.toml ota2_loop``, extracted). The cause of
+the dip was not traced further.
+
 5 Model and trim logic
 ======================
 
