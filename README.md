@@ -25,27 +25,27 @@ Each integrator is a leaf (`integrator1_leaf`, `integrator2_leaf`) whose ports a
 
 Every row of the specification is listed below with its limit. Every bench of the clean-clone CI run named below simulated the extracted first integrator (`integrator1_leaf`, drawn by `layout/integrator1.py`, capacitance only, with the parallel fingers and capacitor units that Magic lists apart merged by `layout/merge_parallel.py`) and the schematics of the other blocks. The benches now simulate the merged extraction of every drawn leaf, and the estimated wire loads stay only on the top-level nets of `circuits/modulator.spice` (x2p, x2n, d, db and the phases), which no leaf's extraction holds. The straps that join the integrators' loop-break pairs belong to the level above and are left out of every extracted figure. signoff labels the figures of the modulator configuration "on the schematic", since that configuration has no layout of its own; the netlist of each is the one named in this paragraph.
 
-Every figure in the tables below comes from the clean-clone CI run of `make test` on bd37b8c (`.ci/run`), unless a row names another run. The modulator bench (`benches/modulator.py`) simulates the transistor deck `benches/modulator.sp` once for each corner and input, with reltol 2.5e-4 to 1.8 us and then 7e-4 with trtol 14, whose counts equal those of a run at reltol 2.5e-4 throughout at all 14 points (design failure notes, section 3.14). Where the run carries no mismatch sample, it then simulates the model on the same stimulus and counting window at its corner. The model rows come from the real-number model (`model/modulator_model.sv`, run with Verilator) with its parameters from the block benches of `model/parameters.py` at the same corner, on the extracted first integrator (the model bench `model/model_bench.py`, and `model_trim` for the gain error); the logic rows come from `trim_logic` and `trim_flow`, which run once. The model's SNDR is summed from 20 Hz to 24 kHz on the bitstream decimated by 64 with sinc^3 (design failure notes, section 5.6). The datasheet, `doc/datasheet.rst`, gives every row at every corner.
+Every figure in the tables below comes from the clean-clone CI run of `make test` on 0ad58e0 (`.ci/run`), with every leaf drawn and simulated from its merged extraction, unless a row names another run. The modulator bench (`benches/modulator.py`) simulates the transistor deck `benches/modulator.sp` once for each corner and input, with reltol 2.5e-4 to 1.8 us and then 7e-4 with trtol 14, whose counts equal those of a run at reltol 2.5e-4 throughout at all 14 points (design failure notes, section 3.14). Where the run carries no mismatch sample, it then simulates the model on the same stimulus and counting window at its corner. The model rows come from the real-number model (`model/modulator_model.sv`, run with Verilator) with its parameters from the block benches of `model/parameters.py` at the same corner, on the extracted leaves (the model bench `model/model_bench.py`, and `model_trim` for the gain error); the logic rows come from `trim_logic` and `trim_flow`, which run once. The model's SNDR is summed from 20 Hz to 24 kHz on the bitstream decimated by 64 with sinc^3 (design failure notes, section 5.6). The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
 | Row | Limit | Typical | Worst, at | Status | Run |
 |---|---|---|---|---|---|
 | ota1_gain, first OTA DC gain | at least 66 dB, extracted | 74.2 dB | 72.8 dB, cold | met on the extraction | ota1_loop |
-| ota1_phase_margin, lower of φ1 and φ2 | at least 60 deg, extracted | 68.0 deg | 65.6 deg, fast (φ1) | met on the extraction | ota1_loop |
-| ota1_cm_phase_margin | at least 45 deg | 91.2 deg | 90.7 deg, cold | met | ota1_loop |
-| integrator1_settling, 0.6 V step in 35 ns | at most 100 uV, slow, extracted | not set (slow only) | 75.9 uV, slow | met on the extraction | integrator1_step |
-| ota2_phase_margin | at least 60 deg | 77.6 deg | 75.8 deg, fast (φ1) | met | ota2_loop on integrator2_leaf, schematic |
-| ota2_cm_phase_margin | at least 45 deg | 75.3 deg | 74.5 deg, cold | met | ota2_loop on integrator2_leaf, schematic |
-| bias_startup, ramp of 1 and 100 us | at most 10 us | 0 us | 0 us, every corner | met | bias_startup, schematic |
+| ota1_phase_margin, lower of φ1 and φ2 | at least 60 deg, extracted | 68.7 deg | 66.3 deg, fast | met on the extraction | ota1_loop |
+| ota1_cm_phase_margin | at least 45 deg | 91.1 deg | 90.7 deg, cold | met | ota1_loop |
+| integrator1_settling, 0.6 V step in 35 ns | at most 100 uV, slow, extracted | not set (slow only) | 67.4 uV, slow | met on the extraction | integrator1_step |
+| ota2_phase_margin | at least 60 deg | 77.8 deg | 76.2 deg, fast (φ1) | met on the extraction, in the run of 0b09170 (design failure notes, section 4.20) | ota2_loop |
+| ota2_cm_phase_margin | at least 45 deg | 78.5 deg | 77.9 deg, cold | met | ota2_loop |
+| bias_startup, ramp of 1 and 100 us | at most 10 us | 0.18 us | 0.19 us, cold (1 us ramp) | met | bias_startup |
 | modulator_typical, density error at 0, 0.5, 0.7 Vref | at most 0.01, typical | 0, 0, 0.0016 | 0.0016 at 0.7 Vref | met | modulator |
 | modulator_density, density error at 0 and 0.5 Vref | at most 0.01 | 0, 0 | 0 at every corner | met, every run completes | modulator |
 | density_mismatch, 5 samples at 0 Vref | at most 0.01, typical | 0 in 5 samples | 0 | met, every run completes | modulator |
-| analog_power | at most 5 mW, typical | 4.29 mW | 4.29 mW, typical (4.91 mW at fast) | met | modulator |
-| peak_sndr, after trim at 1 kHz | at least 88 dB, model | 91.97 dB | 91.21 dB, slow | met | model |
-| peak_sndr_stretch | at least 94 dB, model, stretch | 91.97 dB | 91.21 dB, slow | missed at every corner, a stretch row that gates nothing | model |
-| dynamic_range_stretch | at least 96 dB, model, stretch | 93.58 dB | 92.92 dB, slow | missed at every corner, a stretch row that gates nothing | model |
+| analog_power | at most 5 mW, typical | 4.38 mW | 4.38 mW, typical (4.98 mW at fast) | met | modulator |
+| peak_sndr, after trim at 1 kHz | at least 88 dB, model | 91.94 dB | 91.17 dB, slow | met | model |
+| peak_sndr_stretch | at least 94 dB, model, stretch | 91.94 dB | 91.17 dB, slow | missed at every corner, a stretch row that gates nothing | model |
+| dynamic_range_stretch | at least 96 dB, model, stretch | 93.64 dB | 92.89 dB, slow | missed at every corner, a stretch row that gates nothing | model |
 | stable_input | at least 0.7 Vref, model | 0.84 | 0.82, slow | met | model |
 | gain_error, after trim over ±3 % | at most 0.3 %, model with extracted capacitances | 0.140 % | 0.154 %, fast | met | model_trim |
-| model_agreement, density at 0 and 0.5 Vref | at most 0.01 | 0 | 0 at every corner | met | modulator, model on the deck's stimulus |
+| model_agreement, density at 0 and 0.5 Vref | at most 0.01 | 0 | 0.0039, cold at 0.5 Vref | met | modulator, model on the deck's stimulus |
 | trim_bench | 0 failures | 0 | 0 | met | trim_logic |
 | trim_reset | 0 unknown outputs | 0 | 0 | met | trim_logic |
 | trim_setup_slack, trim_hold_slack | at least 0 ns | 27.136 ns, 0.124 ns | slow and fast with 5 % derate | met | trim_flow |
@@ -71,30 +71,31 @@ The project adds its own rows for the trim and chop paths, the block budgets and
 | Row | Limit | Typical | Worst, at | Run |
 |---|---|---|---|---|
 | input_gain_code16, input against reference gain at code 16, offset removed | 0.999 to 1.001 | 1.0012 | 1.0017, cold; missed at typical, slow and cold, pending | integrator1_trim |
-| input_offset, input-referred offset at code 16 | -7.8 to 7.8 mV | -0.76 mV | -0.81 mV, fast | integrator1_trim |
-| input_offset_mismatch | -7.8 to 7.8 mV, 5 samples | -1.43 to 1.16 mV | -1.43 mV, sample 4 | integrator1_trim |
-| chop_low_input_gain, gain with the offset, chop low | 0.9835 to 1.0166 | 0.9997 | 0.9991, fast | integrator1_trim |
-| chop_high_input_gain | -1.0166 to -0.9835 | -1.0027 | -1.0031, cold | integrator1_trim |
+| input_offset, input-referred offset at code 16 | -7.8 to 7.8 mV | -0.73 mV | -0.75 mV, fast | integrator1_trim |
+| input_offset_mismatch | -7.8 to 7.8 mV, 5 samples | -1.37 to 1.20 mV | -1.37 mV, sample 4 | integrator1_trim |
+| chop_low_input_gain, gain with the offset, chop low | 0.9835 to 1.0166 | 0.9998 | 0.9993, fast | integrator1_trim |
+| chop_high_input_gain | -1.0166 to -0.9835 | -1.0027 | -1.0030, cold | integrator1_trim |
 | trim_range_mismatch, code-16 gain in 5 samples | 0.971 to 1.028 | 0.9998 to 1.0029 | 1.0029, sample 4 | integrator1_trim |
-| trim_step_code16, trim_step_bit0 to bit3 | 0.15 to 0.23 % a code | 0.200 to 0.221 % | 0.199 to 0.225 % | integrator1_trim |
-| integrator1_settling_corners, 0.6 V step in 35 ns | at most 100 uV, every corner | 1.5 uV | 95.0 uV, cold | integrator1_step |
-| comparator_decision, 1 mV of either sign | at most 10 ns | 0.91 ns | 1.31 ns, slow | comparator_decide, schematic |
-| clock_gap_min, clock_gap_max | 1 to 2.5 ns | 1.71 to 1.82 ns | 1.33 ns fast, 2.49 ns slow | clockgen_timing on the modulator's blocks |
-| clock_window_p1, clock_window_p2 | at least 35 ns | 37.2 ns | 35.9 ns, slow | clockgen_timing on the modulator's blocks |
-| levelshift_up | 0 | 0 | 0 | levelshift_check, schematic |
+| trim_step_code16, trim_step_bit0 to bit3 | 0.15 to 0.23 % a code | 0.201 to 0.221 % | 0.199 to 0.225 % | integrator1_trim |
+| integrator1_settling_corners, 0.6 V step in 35 ns | at most 100 uV, every corner | 1.7 uV | 95.6 uV, cold | integrator1_step |
+| comparator_decision, 1 mV of either sign | at most 10 ns | 1.65 ns | 2.36 ns, slow | comparator_decide |
+| clock_gap_min, clock_gap_max | 1 to 2.5 ns | 1.66 to 1.80 ns | 1.30 ns fast, 2.45 ns slow | clockgen_timing on the modulator's blocks |
+| clock_window_p1, clock_window_p2 | at least 35 ns | 37.5 ns | 36.2 ns, slow | clockgen_timing on the modulator's blocks |
+| levelshift_up | 0 | 0 | 0 | levelshift_check |
+| bitstream_setup, bitstream_hold, to the rising edge of bit_clk | at least 10 ns each, every corner | 39.0 ns, 42.1 ns | 38.3 ns setup at slow, 41.7 ns hold at fast | levelshift_check |
 | stable_input_offsets, comparator and ota1 offsets at ±3 sigma | at least 0.7 Vref, model | 0.87 | 0.82, slow | model |
 | overload_recovery, 1000 cycles at 1.0 Vref, back at 0.5 Vref | at most 64 cycles, model | 0 | 0 at every corner | model |
-| model_x1_rms, x1 rms over the counted bits, model against transistors | at most 3 %, 0.5 Vref | 0.56 % | 0.56 %, typical (0.06 to 0.47 % elsewhere) | modulator |
-| model_x2_rms | at most 10 %, 0.5 Vref | 2.51 % | 2.51 %, typical (0.30 to 1.79 % elsewhere) | modulator |
-| dynamic_range_project | at least 97 dB, every corner, model | 93.58 dB | 92.92 dB, slow; missed at every corner, pending | model |
-| peak_sndr_project | at least 94.5 dB, every corner, model | 91.97 dB | 91.21 dB, slow; missed at every corner, pending | model |
-| analog_power_project | at most 4.5 mW, typical | 4.29 mW | 4.29 mW, typical | modulator |
+| model_x1_rms, x1 rms over the counted bits, model against transistors | at most 3 %, 0.5 Vref | 1.44 % | 1.44 %, typical (0.51 to 0.95 % elsewhere) | modulator |
+| model_x2_rms | at most 10 %, 0.5 Vref | 2.50 % | 2.50 %, typical (1.78 to 2.36 % elsewhere) | modulator |
+| dynamic_range_project | at least 97 dB, every corner, model | 93.64 dB | 92.89 dB, slow; missed at every corner, pending | model |
+| peak_sndr_project | at least 94.5 dB, every corner, model | 91.94 dB | 91.17 dB, slow; missed at every corner, pending | model |
+| analog_power_project | at most 4.5 mW, typical | 4.38 mW | 4.38 mW, typical | modulator |
 
 The gain at code 16 is half the difference of the chop-low and chop-high readings, and the offset is read from their sum, so each has its own row. Architecture section 5 allows 0.1 % between the code-16 gain and 1, since any error there is taken from the trim range. The model's command bench reads the extracted Cref/Cin ratio at code 16 as 1.0005 at typical, 0.9999 at slow and cold and 1.0012 at fast (model_trim), so about 0.07 % of the 0.12 % at typical comes from the circuit around the array and is not traced; the row stands on the pending list. The trim range of the mismatch row is the reach of codes 0 and 31 around code 16, 1 + (c - 16) × 0.0019 from 0.9696 to 1.0285, held to 0.971 to 1.028.
 
-The clock generator's bench drives the extracted first integrator and the schematics of integrator2_leaf and the comparator with static inputs, and measures after 12 cycles, when the common-mode loops of both integrators have settled; the model's settling window is its window_p2_ns at each corner. The largest gap, 2.49 ns at slow, leaves 0.01 ns to its limit.
+The clock generator's bench drives the extractions of both integrators and the comparator with static inputs, and measures after 12 cycles, when the common-mode loops of both integrators have settled; the model's settling window is its window_p2_ns at each corner. The largest gap, 2.45 ns at slow, leaves 0.05 ns to its limit.
 
-`.ci/run` prints the wall time of `make test` and the CPU time of it and every child it waited for. On a clean clone of bd37b8c with nothing else running on 8 cores, it took 2332 s of wall time (38.9 minutes) and 14877 s of CPU time (247.9 minutes). The gate of 60 minutes of wall time on 8 cores is met. The target of 200 CPU minutes, at which a machine with 2 cores would finish within CI's 120 minutes, is missed by 48 minutes, and the specification's aim of 30 minutes of wall time by 8.9 minutes; both stand on the pending list (modulator-runtime). Each corner and input is simulated on transistors once, in 14 runs. One run took 7.65 to 8.09 minutes of CPU with 8 runs side by side: 8.09 minutes at typical and 7.92 at cold at 0 Vref (`transistor_cpu_min` of the modulator bench), 109.8 minutes in all, against 12.6 at typical and 12.2 at cold for the deck at reltol 5e-4 after the ramp. Three attempts on the deck's solver options after the ramp are recorded in the design failure notes, section 3.14; the third, reltol 7e-4 with trtol 14, is the one kept. The same commands on a clean clone of 3fb2b7c, which changes only the documents and the main job's message, took 2611 s of wall time (43.5 minutes) and 283.2 CPU minutes, with the same counts in all 14 runs and 8.64 to 10.12 CPU minutes a run (9.71 at typical and 10.08 at cold at 0 Vref, 132.5 in all), so the CPU time of the same work varies by about 15 to 25 % from run to run on this machine. On a clean clone of c5135b8, which adds the project's noise and power rows and changes no circuit or bench, `.ci/run` took 3415 s of wall time (56.9 minutes) and 296.2 CPU minutes, with every one of the 14 transistor runs completed in 8.40 to 10.52 CPU minutes (10.34 at typical and 10.52 at cold at 0 Vref, 131.8 in all), while simulations outside CI shared the same 8 cores, so that run's times are not a clean figure. In the run on bd37b8c, the other 138 CPU minutes go to the block benches at every corner (the first integrator's trim bench took about 55 minutes in its 9 runs and its step bench about 14 in 4, the CPU time of each ngspice process read with ps during the run), the model's block benches beside each transistor run and in each model run, and the three planted faults.
+`.ci/run` prints the wall time of `make test` and the CPU time of it and every child it waited for. On a clean clone of 0ad58e0, with every leaf drawn and simulated from its extraction and nothing else running on 8 cores, it took 2620 s of wall time (43.7 minutes) and 18561 s of CPU time (309.4 minutes), with the 14 transistor runs in 8.83 to 11.63 CPU minutes each (145.1 in all). The 60-minute gate on 8 cores is met, and the target of 200 CPU minutes is missed by 109 minutes, which is about 155 minutes of wall time on 2 cores against CI's 120; it stands on the pending list (modulator-runtime). The runs of earlier commits follow. On a clean clone of bd37b8c with nothing else running on 8 cores, it took 2332 s of wall time (38.9 minutes) and 14877 s of CPU time (247.9 minutes). The gate of 60 minutes of wall time on 8 cores is met. The target of 200 CPU minutes, at which a machine with 2 cores would finish within CI's 120 minutes, is missed by 48 minutes, and the specification's aim of 30 minutes of wall time by 8.9 minutes; both stand on the pending list (modulator-runtime). Each corner and input is simulated on transistors once, in 14 runs. One run took 7.65 to 8.09 minutes of CPU with 8 runs side by side: 8.09 minutes at typical and 7.92 at cold at 0 Vref (`transistor_cpu_min` of the modulator bench), 109.8 minutes in all, against 12.6 at typical and 12.2 at cold for the deck at reltol 5e-4 after the ramp. Three attempts on the deck's solver options after the ramp are recorded in the design failure notes, section 3.14; the third, reltol 7e-4 with trtol 14, is the one kept. The same commands on a clean clone of 3fb2b7c, which changes only the documents and the main job's message, took 2611 s of wall time (43.5 minutes) and 283.2 CPU minutes, with the same counts in all 14 runs and 8.64 to 10.12 CPU minutes a run (9.71 at typical and 10.08 at cold at 0 Vref, 132.5 in all), so the CPU time of the same work varies by about 15 to 25 % from run to run on this machine. On a clean clone of c5135b8, which adds the project's noise and power rows and changes no circuit or bench, `.ci/run` took 3415 s of wall time (56.9 minutes) and 296.2 CPU minutes, with every one of the 14 transistor runs completed in 8.40 to 10.52 CPU minutes (10.34 at typical and 10.52 at cold at 0 Vref, 131.8 in all), while simulations outside CI shared the same 8 cores, so that run's times are not a clean figure. In the run on bd37b8c, the other 138 CPU minutes go to the block benches at every corner (the first integrator's trim bench took about 55 minutes in its 9 runs and its step bench about 14 in 4, the CPU time of each ngspice process read with ps during the run), the model's block benches beside each transistor run and in each model run, and the three planted faults.
 
 The loop synthesis of `model/ntf.py` gives the coefficients below (`python3 model/ntf.py`, model). The gain iteration ends at an out-of-band gain of 1.93, not the 1.4 of the specification. With a sign quantizer only fc moves the measured comparator gain K, and the realised out-of-band gain 1/|1 + K·H(-1)|, which ntf.py prints at every iteration, is 2.085 for the design held at 1.4 (K = 1.77) and 1.927 at the end, and it stays between 1.92 and 2.09 at every step of the iteration. The two requirements cannot both hold for this loop (design failure notes, section 1.1), and the row stays on the pending list as unmet with its figure.
 
