@@ -267,10 +267,10 @@ follow. The trim logic holds code 16 and chop low while rst_n is low. rst_n
 is released through a two-stage synchroniser, and trim_word reaches the trim
 array on the third clock edge after the release.
 
-bitstream has 39.2 ns of setup and 41.3 ns of hold to the rising edge of
-bit_clk at the worst corners (slow and fast), printed as setup_ns and
-hold_ns by the level shifter's testbench (``signoff sim
-signoff/modulator.toml levelshift_check`` at each corner, schematic). The
+bitstream has 38.3 ns of setup (slow) and 41.7 ns of hold (fast) to the
+rising edge of bit_clk at the worst corners, printed as setup_ns and hold_ns
+by the level shifter's testbench (levelshift_check in the clean-clone CI run
+of 0ad58e0, every leaf extracted). The
 project rows bitstream_setup and bitstream_hold ask for at least 10 ns each
 at every corner. The kit's flip-flop sg13g2_dfrbp_1 needs at most 0.84 ns of
 setup and 0.31 ns of hold at its slow corner (1.08 V, 125 C), so the codec's
@@ -335,17 +335,23 @@ run folder and from the configurations, and a row with no figure names its
 entry of ``signoff/pending``.
 
 The table below is generated from the run folders that ``make test`` left
-after ``signoff run`` on both configurations in the clean-clone CI run of
-bd37b8c, with this command::
+after ``signoff run`` on every configuration in the clean-clone CI run of
+0b09170, with this command::
 
     python3 doc/datasheet_table.py \
         --config signoff/modulator.toml build/signoff/modulator \
-        --config signoff/integrator1.toml build/signoff/integrator1
+        --config signoff/integrator1.toml build/signoff/integrator1 \
+        --config signoff/integrator2.toml build/signoff/integrator2 \
+        --config signoff/comparator.toml build/signoff/comparator \
+        --config signoff/clockgen.toml build/signoff/clockgen \
+        --config signoff/levelshift.toml build/signoff/levelshift \
+        --config signoff/bias.toml build/signoff/bias
 
-signoff labels every figure of the modulator configuration "schematic",
-although each bench there simulates the merged netlist of the extracted
-first integrator with the schematics of the other blocks; the source column
-gives what was simulated.
+signoff labels some figures of the modulator configuration "schematic",
+since the blocks inside the drawn leaves (ota1_core, ota2 and the switches)
+are listed there with no layout of their own, although every bench
+simulates the merged netlists of the drawn leaves; the source column gives
+what was simulated.
 
 .. include:: datasheet_results.rst
 
@@ -632,6 +638,14 @@ quantization noise of section 7.1 allow together.
      - 0.85
      - 93.7
 
+The table and the estimate above come from the run of bd37b8c, in which
+only the first integrator was drawn. In the clean-clone CI run of 0ad58e0,
+with every leaf drawn and simulated from its extraction, the model read a
+peak SNDR of 91.94, 91.17, 93.03 and 92.44 dB and a dynamic range of 93.64,
+92.89, 94.87 and 94.09 dB at typical, slow, cold and fast, within 0.06 dB of
+the table, and the largest stable input was unchanged. The noise estimate
+was not tabulated again from that run.
+
 The dynamic range reads 0.4 to 0.5 dB above that SNR and the peak 0.3 dB
 below the SNR allowed at -1 dBFS. Each level is one record with its own
 seed, and the in-band power of one record of mostly 1/f noise scatters by
@@ -650,7 +664,8 @@ The project's own rows ask more, for a part of the class of commodity audio
 converters: at least 97 dB of dynamic range and 94.5 dB of peak SNDR at
 every corner, within at most 4.5 mW at typical (architecture, section 10.1).
 The figures above miss both noise rows at every corner, and the power row
-reads 4.29 mW at typical (section 4). Three sizing attempts on ota1 brought
+reads 4.38 mW at typical with every leaf extracted (section 4, 4.29 mW in
+the run of bd37b8c). Three sizing attempts on ota1 brought
 its flicker noise at slow from 13.2 uV to 8.2 uV on the schematic, short of
 its 3 uV share (design failure notes, section 2.8), so the noise rows stand
 on the pending list until ota1 is chopped and redrawn.
