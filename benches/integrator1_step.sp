@@ -20,9 +20,13 @@ integrator1_step
 .param period    = 81.3802083n
 .param delay     = 5n
 .param last_fall = {delay + 14*period + period/2}
-.param phase2    = {period/2}
+.param phase2    = 170n
 .param vcm       = 1.5
 .param vin       = 0.7
+.param flip      = 0
+.param sign      = {1 - 2*flip}
+.param dfirst    = {vdd*(1 - flip)}
+.param dsecond   = {vdd*flip}
 
 * ------------------------------------------------------------------------------
 * supplies and references
@@ -44,8 +48,9 @@ xbias avdd 0 ib1n ib1p ib2n ib2p bias
 * ------------------------------------------------------------------------------
 
 * Fourteen cycles let the switched-capacitor common-mode loops of both OTAs
-* settle from the operating point. Cycle 14 carries the step, and phase2 sets
-* the length of its phase 2 (half a period when clocked, 170 ns when slowed).
+* settle from the operating point. Cycle 14 carries the step, and its phase 2
+* is stretched to 170 ns so that the same run gives the settled value. Up to
+* the clock edge that ends a normal phase 2, the run is the clocked one.
 vclk clk_s 0 pwl(0 0
 + {delay + 0*period} 0 {delay + 0*period + 1n} {vdd}
 + {delay + 0*period + period/2} {vdd} {delay + 0*period + period/2 + 1n} 0
@@ -86,30 +91,32 @@ xclock avdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clockgen
 * input and decision
 * ------------------------------------------------------------------------------
 
-* 0.7 Vref differential through 600 ohm per side
-vinp_src inp_s 0 {vcm + vin/2}
-vinn_src inn_s 0 {vcm - vin/2}
+* 0.7 Vref differential through 600 ohm per side, +0.7 Vref with flip = 0
+* and -0.7 Vref with flip = 1
+vinp_src inp_s 0 {vcm + sign*vin/2}
+vinn_src inn_s 0 {vcm - sign*vin/2}
 rinp inp_s inp 600
 rinn inn_s inn 600
 
-* d follows HHHLHHHHHHLHHH in the warm-up and is low on the step, changing
-* 10 ns into phase 1. x1 starts at -0.23 V and stays within -0.6 V to +0.1 V,
-* so the step starts near -0.3 V and ends near +0.3 V, in the middle of the
-* swing. The first cycles run while the common-mode loops recover and lose a
-* little of their steps, so the start (x1_start) lies between -0.30 V and
-* -0.19 V across the corners.
-vd_src  d_s  0 pwl(0 {vdd}
-+ {delay + 3*period + 10n} {vdd} {delay + 3*period + 11n} 0
-+ {delay + 4*period + 10n} 0 {delay + 4*period + 11n} {vdd}
-+ {delay + 10*period + 10n} {vdd} {delay + 10*period + 11n} 0
-+ {delay + 11*period + 10n} 0 {delay + 11*period + 11n} {vdd}
-+ {delay + 14*period + 10n} {vdd} {delay + 14*period + 11n} 0)
-vdb_src db_s 0 pwl(0 0
-+ {delay + 3*period + 10n} 0 {delay + 3*period + 11n} {vdd}
-+ {delay + 4*period + 10n} {vdd} {delay + 4*period + 11n} 0
-+ {delay + 10*period + 10n} 0 {delay + 10*period + 11n} {vdd}
-+ {delay + 11*period + 10n} {vdd} {delay + 11*period + 11n} 0
-+ {delay + 14*period + 10n} 0 {delay + 14*period + 11n} {vdd})
+* With flip = 0, d follows HHHLHHHHHHLHHH in the warm-up and is low on the
+* step, changing 10 ns into phase 1. x1 starts at -0.23 V and stays within
+* -0.6 V to +0.1 V, so the step starts near -0.3 V and ends near +0.3 V, in
+* the middle of the swing. The first cycles run while the common-mode loops
+* recover and lose a little of their steps, so the start (x1_start) lies
+* between -0.30 V and -0.19 V across the corners. flip = 1 mirrors d, the
+* input and the initial x1, and gives the step of the other sign.
+vd_src  d_s  0 pwl(0 {dfirst}
++ {delay + 3*period + 10n} {dfirst} {delay + 3*period + 11n} {dsecond}
++ {delay + 4*period + 10n} {dsecond} {delay + 4*period + 11n} {dfirst}
++ {delay + 10*period + 10n} {dfirst} {delay + 10*period + 11n} {dsecond}
++ {delay + 11*period + 10n} {dsecond} {delay + 11*period + 11n} {dfirst}
++ {delay + 14*period + 10n} {dfirst} {delay + 14*period + 11n} {dsecond})
+vdb_src db_s 0 pwl(0 {dsecond}
++ {delay + 3*period + 10n} {dsecond} {delay + 3*period + 11n} {dfirst}
++ {delay + 4*period + 10n} {dfirst} {delay + 4*period + 11n} {dsecond}
++ {delay + 10*period + 10n} {dsecond} {delay + 10*period + 11n} {dfirst}
++ {delay + 11*period + 10n} {dfirst} {delay + 11*period + 11n} {dsecond}
++ {delay + 14*period + 10n} {dsecond} {delay + 14*period + 11n} {dfirst})
 rd  d_s  d  50
 rdb db_s db 50
 
@@ -126,54 +133,62 @@ xint1 avdd 0 inp inn vrefp vrefn vcm x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db d d
 xint2 avdd 0 x1p x1n vrefp vrefn vcm x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db d db
 + ib2n ib2p integrator2
 
-.ic v(x1p)=1.385 v(x1n)=1.615 v(xint1.sump)=1.5 v(xint1.sumn)=1.5
+.ic v(x1p)={vcm - sign*0.115} v(x1n)={vcm + sign*0.115}
+.ic v(xint1.sump)=1.5 v(xint1.sumn)=1.5
 .ic v(x2p)=1.5 v(x2n)=1.5 v(xint2.sump)=1.5 v(xint2.sumn)=1.5
 
 * ------------------------------------------------------------------------------
 * measurement
 * ------------------------------------------------------------------------------
 
+* The window runs 35 ns from the rise of p2d, or to the fall of p2 if that
+* comes first. The step cycle's own p2 falls late, so the window is read
+* from the cycle before it, whose clock is the same.
 .control
 
-* clocked run, up to just past the end of the window
-tran 50p 1.26u
-let half = v(avdd)[0]/2
-let x1 = v(x1p) - v(x1n)
-meas tran p2d_rise when v(p2d)=$&half rise=15
-meas tran p2_fall when v(p2)=$&half fall=16
-let window_end = p2d_rise + 35n
-if p2_fall < window_end
-  let window_end = p2_fall
+foreach flip 0 1
+  alterparam flip = $flip
+  reset
+  tran 50p 1.40u
+  let half = v(avdd)[0]/2
+  let x1 = v(x1p) - v(x1n)
+  meas tran p2d_rise_before when v(p2d)=$&half rise=14
+  meas tran p2_fall_before when v(p2)=$&half fall=15
+  meas tran p1_fall when v(p1)=$&half fall=15
+  meas tran p2d_rise when v(p2d)=$&half rise=15
+  meas tran p2_fall when v(p2)=$&half fall=16
+  let window = p2_fall_before - p2d_rise_before
+  if window > 35n
+    let window = 35n
+  end
+  let window_end = p2d_rise + window
+  let start_at = p1_fall - 2n
+  let settled_at = p2_fall - 2n
+  meas tran x1_start find x1 at=$&start_at
+  meas tran x1_window find x1 at=$&window_end
+  meas tran x1_settled find x1 at=$&settled_at
+  let step_v = x1_settled - x1_start
+  let error_uv = abs(x1_window - x1_settled)*1e6
+  let window_ns = window*1e9
+  echo "window_ns = $&window_ns"
+  if $flip = 0
+    echo "step_rise_v = $&step_v"
+    echo "settle_error_rise_uv = $&error_uv"
+    set error_rise_uv = $&error_uv
+  else
+    echo "step_fall_v = $&step_v"
+    echo "settle_error_fall_uv = $&error_uv"
+    set error_fall_uv = $&error_uv
+  end
 end
-meas tran x1_clocked find x1 at=$&window_end
-let window_ns = (window_end - p2d_rise)*1e9
-set window_ns = $&window_ns
 
-* A value crosses the reset as a string of six digits, which would leave x1
-* to the nearest microvolt, so it goes across in millivolts and the rest.
-let x1_clocked_mv = floor(x1_clocked*1e3)
-let x1_clocked_rest_uv = (x1_clocked*1e3 - x1_clocked_mv)*1e3
-set x1_clocked_mv = $&x1_clocked_mv
-set x1_clocked_rest_uv = $&x1_clocked_rest_uv
-
-* same start, with phase 2 of the step cycle stretched to 170 ns
-alterparam phase2 = 170n
-reset
-tran 50p 1.40u
-let half = v(avdd)[0]/2
-let x1 = v(x1p) - v(x1n)
-meas tran slow_p1_fall when v(p1)=$&half fall=15
-meas tran slow_p2_fall when v(p2)=$&half fall=16
-let start_at = slow_p1_fall - 2n
-let settled_at = slow_p2_fall - 2n
-meas tran x1_start find x1 at=$&start_at
-meas tran x1_settled find x1 at=$&settled_at
-
-let step_v = x1_settled - x1_start
-let x1_clocked = $x1_clocked_mv*1e-3 + $x1_clocked_rest_uv*1e-6
-let settle_error_uv = abs(x1_clocked - x1_settled)*1e6
-echo "step_v = $&step_v"
-echo "window_ns = $window_ns"
+* the row takes the worse of the two signs
+let error_rise_uv = $error_rise_uv
+let error_fall_uv = $error_fall_uv
+let settle_error_uv = error_rise_uv
+if error_fall_uv > error_rise_uv
+  let settle_error_uv = error_fall_uv
+end
 echo "settle_error_uv = $&settle_error_uv"
 .endc
 

@@ -145,8 +145,8 @@ Each was run in the shortest simulation that shows it, where the part exists.
      - The settling error is taken against a settled value that the clocked
        run never reaches, so a slow OTA can read small or even zero.
      - moderate
-     - The settled value comes from a second run of the same step with the
-       clock slowed so that φ2 lasts at least 100 ns.
+     - The settled value comes from the same run, whose φ2 of the step
+       cycle is stretched to 170 ns.
      - integrator1_step
      - fixed in the bench
 
@@ -203,7 +203,7 @@ None comes from an extracted layout yet.
        by 0.190 to 0.195 % a code at typical (integrator1_trim, every corner)
      - met on the schematic
    * - S4
-     - the slowed second run gives the settled value
+     - the step cycle's φ2, stretched to 170 ns, gives the settled value
      - fixed in the bench
 
 4 Findings on the first transistor cut
