@@ -29,11 +29,18 @@ XCintn sumn outn cap_cmim w=61.43u l=61.43u  $ 5.670 pF
 
 * ------------------------------------------------------------------ input chopper
 * A static swap ahead of the sampling switches. With chop high each input
-* capacitor sees its two sampling phases exchanged.
-Xchpp inp chinp chopb chop  avdd avss tgate
-Xchpx inn chinp chop  chopb avdd avss tgate
-Xchnn inn chinn chopb chop  avdd avss tgate
-Xchnx inp chinn chop  chopb avdd avss tgate
+* capacitor sees its two sampling phases exchanged. Each position is two
+* tgates in parallel, because the input charge of phase 2 reaches the summing
+* node through the 600 ohm source and both switches in series. The gates are
+* static, so the wider switch injects no charge.
+Xchppa inp chinp chopb chop  avdd avss tgate
+Xchppb inp chinp chopb chop  avdd avss tgate
+Xchpxa inn chinp chop  chopb avdd avss tgate
+Xchpxb inn chinp chop  chopb avdd avss tgate
+Xchnna inn chinn chopb chop  avdd avss tgate
+Xchnnb inn chinn chopb chop  avdd avss tgate
+Xchnxa inp chinn chop  chopb avdd avss tgate
+Xchnxb inp chinn chop  chopb avdd avss tgate
 
 * ------------------------------------------------------------------ input sampling
 * Cross-coupled, side p takes chinp in phase 1 and chinn in phase 2.
@@ -43,11 +50,10 @@ Xsin1 chinn binn p1d p1db avdd avss tgate
 Xsin2 chinp binn p2d p2db avdd avss tgate
 
 * Cin and Cref are four units each, so that the drawn array puts the four
-* capacitors in common centroid. The Cref unit is 1.05 fF under the value
+* capacitors in common centroid. The Cref unit is 0.95 fF under the value
 * that gives a code-16 ratio of 1 on plates alone, because the extracted
-* wiring adds about 0.42 % to the reference charge (trim array and bottom
-* plates). The extracted code-16 input gain is then that of the schematic
-* before the layout.
+* wiring adds to the reference charge (trim array, bottom plates and the
+* summing-side tracks). Its size is set on the extraction.
 XCinp tinp binp cap_cmim w=12.86u l=12.855u m=4  $ 4 x 250.03 fF, 1.000 pF
 XCinn tinn binn cap_cmim w=12.86u l=12.855u m=4  $ 4 x 250.03 fF, 1.000 pF
 
@@ -75,8 +81,8 @@ Xrba2 vrefp bra p2d p2db avdd avss tgate
 Xrbb1 vrefp brb p1d p1db avdd avss tgate
 Xrbb2 vrefn brb p2d p2db avdd avss tgate
 
-XCrefa tra bra cap_cmim w=12.655u l=12.61u m=4  $ 4 x 241.39 fF, 0.966 pF
-XCrefb trb brb cap_cmim w=12.655u l=12.61u m=4  $ 4 x 241.39 fF, 0.966 pF
+XCrefa tra bra cap_cmim w=12.66u  l=12.61u m=4  $ 4 x 241.49 fF, 0.966 pF
+XCrefb trb brb cap_cmim w=12.66u  l=12.61u m=4  $ 4 x 241.49 fF, 0.966 pF
 
 Xrta1  tra vcm  p1   avss nswitch
 Xrtapa tra sump ptd  avss nswitch

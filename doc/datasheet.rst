@@ -404,11 +404,11 @@ Both plots are redrawn from the model bench's folder inside the run folder
 ----------------------------------
 
 The first integrator is the drawn block of the macro. Its leaf
-``integrator1_leaf`` is 362.5 um by 291.9 um as drawn, and holds ota1 with its
+``integrator1_leaf`` is 400.9 um by 291.9 um as drawn, and holds ota1 with its
 common-mode feedback, every switch of the integrator, the common-centroid
 array of the input and reference capacitors, Cint and the trim array
-(first integrator layout note, sections 1 and 2). The other blocks are not
-drawn yet.
+(first integrator layout note, sections 1 and 2). The other leaves are
+drawn as well (same note, section 4).
 
 .. figure:: integrator1_layout.png
    :width: 100%

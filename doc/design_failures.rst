@@ -726,6 +726,48 @@ had in section 4.6. The crossover measures of ota2_loop now search from
 (``signoff sim signoff/modulator.toml ota2_loop``, extracted). The cause of
 the dip was not traced further.
 
+4.21 The -0.6 V step at the cold corner
+--------------------------------------
+
+integrator1_step first ran only the +0.6 V step at +0.7 Vref. Run mirrored
+(-0.7 Vref, d and db swapped, x1 started at +0.23 V), the -0.6 V step read
+123.3 uV at the cold corner against 100 uV and 96.0 uV at slow, against
+95.5 and 67.6 uV for the +0.6 V step (extracted). The schematic read 76.2 uV
+for either sign at cold, so the difference came from the layout. Copies of
+the extracted netlist at cold, run with the bench and not committed, showed
+two causes.
+
+1. The summing side of p carried about 17 fF more to quiet nets than that
+   of n, mostly to avss: sump's channel track ran further and sat higher,
+   so its stubs from below were longer, and tinp's trunks take the array's
+   gaps beside the dummy ring. The summing nodes' common mode still moves
+   by about 1 mV in the last 10 ns of phase 2, and through that difference
+   it reaches x1 as an error of one sign, which helps one step and hurts
+   the other. With avss to sump and tinp scaled to n's values the -0.6 V
+   step read 103 uV and the +0.6 V step 113 uV.
+2. The input charge of phase 2 comes through the 600 ohm source, the
+   chopper's and the sampling transmission gates and the summing switches
+   in series. The -0.6 V step read 64.5 uV with a 1 ohm source, 94.9 uV
+   with the chopper's switches twice as wide, 99.8 uV with the sampling
+   gates twice as wide and 114.9 uV with the summing switches 1.5 times as
+   wide. With every wiring capacitance of the leaf removed both steps read
+   69.8 uV.
+
+The chopper's gates are static, so each of its positions is now two tgates
+in parallel, which costs no clock load and injects no charge. The paired
+summing-side tracks share one span, and Metal1 strips under the sumn and
+tinn tracks give each side the same capacitance to quiet nets within 0.1 fF
+(layout note, section 1). Both changes raised the code-16 input gain,
+by 0.0002 each at typical (integrator1_trim on copies with each alone), to
+1.0015 at typical and 1.0019 at cold, which would have worsened the listed
+miss of input_gain_code16. The Cref unit is therefore 5 nm wider (12.66 um),
+0.04 % more reference charge, and the gain reads 1.0011 at typical and
+1.0015 at cold against 1.0012 and 1.0017 before. The worse step now reads
+84.5 uV at cold and 59.5 uV at slow, the +0.6 V step in both, against 77.1
+and 51.0 uV for the -0.6 V step (``signoff sim`` of integrator1_step and
+integrator1_trim at every corner, extracted). The leaf is 400.9 um by
+291.9 um.
+
 5 Model and trim logic
 ======================
 

@@ -583,3 +583,11 @@ the quieter first OTA, which is the next step.
        copies (design failure notes, section 5.6).
      - tests/test_spectrum.py
      - met, within 0.2 dB; the old band reads 4.1 dB low on it
+   * - R31
+     - The settling bench ran only the +0.6 V step. The -0.6 V step read
+       123.3 uV at cold.
+     - serious
+     - Both signs judged, chopper switches doubled, summing sides balanced
+       (design failure notes, 4.21).
+     - integrator1_step
+     - met: 84.5 uV at cold, extracted

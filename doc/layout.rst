@@ -18,7 +18,7 @@ layout`` builds build/gds/integrator1_leaf.gds, which is never committed, and
 1 Floorplan
 ===========
 
-The leaf is 362.5 um by 291.9 um. It has three parts around one wiring
+The leaf is 400.9 um by 291.9 um. It has three parts around one wiring
 channel, listed in the table below with their positions in the leaf.
 
 .. list-table::
@@ -30,8 +30,9 @@ channel, listed in the table below with their positions in the leaf.
      - Contents
    * - switches
      - switches_part_body
-     - lower left, 220.4 um by 19.7 um
-     - chopper, input sampling and reference transmission gates, the two
+     - lower left, 258.8 um by 19.7 um
+     - chopper (two transmission gates at each position), input sampling
+       and reference transmission gates, the two
        steering NOR gates, the summing-node NMOS switches
    * - ota1
      - ota1_part_body
@@ -39,7 +40,7 @@ channel, listed in the table below with their positions in the leaf.
      - ota1_core and ota1_cmfb with its four MIM capacitors
    * - capacitors
      - caps_part_body
-     - top, 235.4 um by 131.3 um
+     - top, 245.8 um by 131.3 um
      - trim array, common-centroid array of Cin and Cref, Cint
 
 Every part brings its nets to one edge as straight stubs: Metal2 up from the
@@ -50,6 +51,17 @@ summing-side nets (tinp, tinn, tra, trb, sump, sumn) the highest, next to the
 capacitor array, with 3 um between them. Every port is labelled on its
 Metal3 track in the top cell. The true trim lines trim0 to trim4 reach no
 device and are labelled on short Metal3 pads at the left of the channel.
+
+The tracks of the two sides' summing-side nets (sump and sumn, tinp and
+tinn, tra and trb) run over the same span. sump and tinp still sit higher
+than sumn and tinn, so their stubs from below are longer, and Metal1 strips
+2.4 um wide under the sumn and tinn tracks (50 um and 26 um long, from their
+first stubs) make up the difference. In the extraction each side's summing
+node, input top plate and reference top plate then carry the same
+capacitance to quiet nets (avss, avdd, vcm and the clocks) within 0.1 fF.
+A difference there turns the common-mode settling of the summing nodes late
+in phase 2 into an error of x1 of one sign (design failure notes, section
+4.21).
 
 2 Matching
 ==========
@@ -63,7 +75,7 @@ so each device's units share the array's centre, with a dummy tied to avss at
 every row end. The PMOS sources and cascodes are placed in mirrored halves.
 
 Cinp, Cinn, Crefa and Crefb are four units each (Cin 12.86 um by 12.855 um,
-Cref 12.655 um by 12.61 um) in a 4 by 4 array whose rows are ABCD, CDAB, BADC
+Cref 12.66 um by 12.61 um) in a 4 by 4 array whose rows are ABCD, CDAB, BADC
 and DCBA. Every row and every column holds each capacitor once, so each
 capacitor's centroid is the array's centre and a linear gradient cancels.
 The array sits inside a ring of 20 dummy units with both plates on avss. Top

@@ -533,7 +533,7 @@ def draw_ota(ly):
 
 # ================================================================ capacitors and trim array
 CIN_SIZE           = (12.86, 12.855)
-CREF_SIZE          = (12.655, 12.61)
+CREF_SIZE          = (12.66, 12.61)
 CINT_SIDE          = 61.43
 TRIM_LARGE         = 3.36
 TRIM_SMALL         = 1.14
@@ -1108,10 +1108,14 @@ def nor2_cell(ly):
 # Instances of part_switches in placement order, left to right, with their
 # nets in the order of the ports a b on onb (tgate) and a b out (nor2_hv).
 ROW = [
-    ("Xchpp",  "tgate",   "inp chinp chopb chop"),
-    ("Xchpx",  "tgate",   "inn chinp chop chopb"),
-    ("Xchnn",  "tgate",   "inn chinn chopb chop"),
-    ("Xchnx",  "tgate",   "inp chinn chop chopb"),
+    ("Xchppa", "tgate",   "inp chinp chopb chop"),
+    ("Xchppb", "tgate",   "inp chinp chopb chop"),
+    ("Xchpxa", "tgate",   "inn chinp chop chopb"),
+    ("Xchpxb", "tgate",   "inn chinp chop chopb"),
+    ("Xchnna", "tgate",   "inn chinn chopb chop"),
+    ("Xchnnb", "tgate",   "inn chinn chopb chop"),
+    ("Xchnxa", "tgate",   "inp chinn chop chopb"),
+    ("Xchnxb", "tgate",   "inp chinn chop chopb"),
     ("Xsip1",  "tgate",   "chinp binp p1d p1db"),
     ("Xsin2",  "tgate",   "chinp binn p2d p2db"),
     ("Xsip2",  "tgate",   "chinn binp p2d p2db"),
@@ -1304,11 +1308,13 @@ TRACK_SIGNAL, TRACK_POWER, TRACK_SPACE, CHANNEL_GAP = 0.6, 3.0, 0.6, 2.0
 TRACK_WIDE_SPACE = 3.0
 
 
-def channel(top, below, above, order, y_low):
+def channel(top, below, above, order, y_low, paired=(), balance=None):
     """below: (pins, dx, dy) of each part under the channel; above: (pins,
     dx, bottom) of the part over it, whose dy this returns. Pins are in part
     coordinates. order lists the nets from the lowest track up, and a "|"
-    in it leaves a wider space between two tracks."""
+    in it leaves a wider space between two tracks. The nets of each pair in
+    paired get tracks of the same span, and each net in balance a Metal1
+    strip of the given length under its track, from its first stub below."""
     nets = {p[0] for group in (below, above) for item in group for p in item[0]}
     missing = nets - set(order)
     if missing:
@@ -1344,8 +1350,20 @@ def channel(top, below, above, order, y_low):
             via(top, x1 + 0.05, t1 + 0.05, x2 - 0.05, t2 - 0.05, "Metal3", "Metal4")
         a, b = tracks.get(net, (x1, x2))
         tracks[net] = (min(a, x1), max(b, x2))
+    for pair in paired:
+        span = [x for net in pair for x in tracks[net]]
+        for net in pair:
+            tracks[net] = (min(span), max(span))
     for net, (x1, x2) in tracks.items():
         rect(top, "Metal3", x1, levels[net][0], x2, levels[net][1])
+
+    for net, length in (balance or {}).items():
+        x1, _, x2, _ = next(s[2:] for s in stubs if s[:2] == ("Metal2", net))
+        t1, t2 = levels[net]
+        via(top, x1 + 0.05, t1 + 0.05, x2 - 0.05, t2 - 0.05, "Metal1", "Metal2")
+        end = x1 + length if tracks[net][1] - x2 > x1 - tracks[net][0] else x2 - length
+        yc = (t1 + t2) / 2
+        rect(top, "Metal1", min(x1, end), yc - BALANCE_WIDTH / 2, max(x2, end), yc + BALANCE_WIDTH / 2)
     return {n: (x1, levels[n][0], x2, levels[n][1]) for n, (x1, x2) in tracks.items()}, shifts
 
 
@@ -1365,13 +1383,23 @@ TRACKS = ("avss p1 p1b p1d p1db p2 p2b p2d p2db d db chop chopb trim4b trim3b tr
           "| tinn | sumn | trb | vcm | tra | sump | tinp | outp otap").split()
 PART_GAP = 10.0
 
+# Both sides of the summing node must carry the same capacitance to quiet
+# nets, or the common-mode settling of the summing nodes late in phase 2
+# reaches x1 as a differential error of one sign. The paired tracks share one
+# span. sump and tinp still sit higher in the channel, so their stubs from
+# below are longer, and sumn and tinn get Metal1 strips under their tracks
+# that make up the difference in the extraction (um of strip).
+PAIRED = (("sump", "sumn"), ("tinp", "tinn"), ("tra", "trb"))
+BALANCE = {"sumn": 50.0, "tinn": 26.0}
+BALANCE_WIDTH = 2.4
+
 
 def origin(cell):
     box = cell.dbbox()
     return -box.left, -box.bottom, box.width(), box.height()
 
 
-def assemble(top, switches, switch_pins, ota, ota_pins, caps, caps_pins, order):
+def assemble(top, switches, switch_pins, ota, ota_pins, caps, caps_pins, order, paired=(), balance=None):
     """Places the switch part and the OTA side by side under the channel,
     tops aligned, and the capacitors over it, centred on it. Returns the
     channel's tracks and the height of the parts below it."""
@@ -1388,7 +1416,7 @@ def assemble(top, switches, switch_pins, ota, ota_pins, caps, caps_pins, order):
     box = caps.dbbox()
     cx = (ow + PART_GAP + sw - box.width()) / 2 - box.left
     tracks, (cy,) = channel(top, [(switch_pins, sx, sy), (ota_pins, ox, oy)],
-                            [(caps_pins, cx, box.bottom)], order, height)
+                            [(caps_pins, cx, box.bottom)], order, height, paired, balance)
     top.insert(pya.DCellInstArray(caps.cell_index(), pya.DTrans(pya.DVector(cx, cy))))
     return tracks, height
 
@@ -1399,7 +1427,8 @@ def integrator1_leaf(ly):
     switches, switch_pins = draw_switches(ly)
     caps, caps_pins = draw_caps(ly)
 
-    tracks, height = assemble(top, switches, switch_pins, ota, ota_pins, caps, caps_pins, TRACKS)
+    tracks, height = assemble(top, switches, switch_pins, ota, ota_pins, caps, caps_pins, TRACKS,
+                              PAIRED, BALANCE)
 
     # port labels on the tracks, and pads for the unused true trim lines
     left = min(t[0] for t in tracks.values())

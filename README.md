@@ -32,7 +32,7 @@ Every figure in the tables below comes from the clean-clone CI run of `make test
 | ota1_gain, first OTA DC gain | at least 66 dB, extracted | 74.2 dB | 72.8 dB, cold | met on the extraction | ota1_loop |
 | ota1_phase_margin, lower of φ1 and φ2 | at least 60 deg, extracted | 68.7 deg | 66.3 deg, fast | met on the extraction | ota1_loop |
 | ota1_cm_phase_margin | at least 45 deg | 91.1 deg | 90.7 deg, cold | met | ota1_loop |
-| integrator1_settling, 0.6 V step in 35 ns, worse sign | at most 100 uV, slow, extracted | not set (slow only) | 96.0 uV, slow (-0.6 V step) | met on the extraction, `signoff sim` at slow | integrator1_step |
+| integrator1_settling, 0.6 V step in 35 ns, worse sign | at most 100 uV, slow, extracted | not set (slow only) | 59.5 uV, slow (+0.6 V step) | met on the extraction, `signoff sim` at slow | integrator1_step |
 | ota2_phase_margin | at least 60 deg | 77.8 deg | 76.2 deg, fast (φ1) | met on the extraction, in the run of 0b09170 (design failure notes, section 4.20) | ota2_loop |
 | ota2_cm_phase_margin | at least 45 deg | 78.5 deg | 77.9 deg, cold | met | ota2_loop |
 | bias_startup, ramp of 1 and 100 us | at most 10 us | 0.18 us | 0.19 us, cold (1 us ramp) | met | bias_startup |
@@ -55,7 +55,7 @@ Each drawn leaf has its own configuration in `signoff/`, which judges the leaf a
 
 | Leaf | Script | Size | DRC, LVS | Row on the leaf alone | Worst, at | Planted fault |
 |---|---|---|---|---|---|---|
-| `integrator1_leaf` | `layout/integrator1.py` | 362.5 um by 291.9 um, 0.106 mm2 | 0 errors, match | ota1_phase_margin, at least 60 deg | 63.5 deg, fast (φ1) | one Crefa unit drawn as a Cinp unit, refused by LVS |
+| `integrator1_leaf` | `layout/integrator1.py` | 400.9 um by 291.9 um, 0.117 mm2 | 0 errors, match | ota1_phase_margin, at least 60 deg | 63.5 deg, fast (φ1) | one Crefa unit drawn as a Cinp unit, refused by LVS |
 | `integrator2_leaf` | `layout/integrator2.py` | 270.5 um by 202.0 um, 0.0546 mm2 | 0 errors, match | ota2_phase_margin, at least 60 deg | 76.2 deg, fast | |
 | `comparator` | `layout/comparator.py` | 21.2 um by 40.8 um, 0.00086 mm2 | 0 errors, match | comparator_decision, at most 10 ns | 2.17 ns, slow | one latch finger's gate on its own side, refused by LVS |
 | `clockgen` | `layout/clockgen.py` | 58.3 um by 19.0 um, 0.00111 mm2 | 0 errors, match | clock_gap_min, at least 1 ns | 1.24 ns, fast | |
@@ -77,7 +77,7 @@ The project adds its own rows for the trim and chop paths, the block budgets and
 | chop_high_input_gain | -1.0166 to -0.9835 | -1.0027 | -1.0030, cold | integrator1_trim |
 | trim_range_mismatch, code-16 gain in 5 samples | 0.971 to 1.028 | 0.9998 to 1.0029 | 1.0029, sample 4 | integrator1_trim |
 | trim_step_code16, trim_step_bit0 to bit3 | 0.15 to 0.23 % a code | 0.201 to 0.221 % | 0.199 to 0.225 % | integrator1_trim |
-| integrator1_settling_corners, 0.6 V step in 35 ns, worse sign | at most 100 uV, every corner | 16.1 uV | 123.3 uV, cold (-0.6 V step); the -0.6 V step fails at cold, pending | integrator1_step |
+| integrator1_settling_corners, 0.6 V step in 35 ns, worse sign | at most 100 uV, every corner | 7.8 uV | 84.5 uV, cold (+0.6 V step) | integrator1_step |
 | comparator_decision, 1 mV of either sign | at most 10 ns | 1.65 ns | 2.36 ns, slow | comparator_decide |
 | clock_gap_min, clock_gap_max | 1 to 2.5 ns | 1.66 to 1.80 ns | 1.30 ns fast, 2.45 ns slow | clockgen_timing on the modulator's blocks |
 | clock_window_p1, clock_window_p2 | at least 35 ns | 37.5 ns | 36.2 ns, slow | clockgen_timing on the modulator's blocks |
@@ -91,7 +91,7 @@ The project adds its own rows for the trim and chop paths, the block budgets and
 | peak_sndr_project | at least 94.5 dB, every corner, model | 91.94 dB | 91.17 dB, slow; missed at every corner, pending | model |
 | analog_power_project | at most 4.5 mW, typical | 4.38 mW | 4.38 mW, typical | modulator |
 
-integrator1_step runs the +0.6 V step at +0.7 Vref and the mirrored -0.6 V step at -0.7 Vref, and both settling rows take the worse. Its figures come from `signoff sim signoff/modulator.toml integrator1_step` at every corner on the extraction, not from the CI run above: 16.1, 96.0, 123.3 and 6.4 uV at typical, slow, cold and fast for the -0.6 V step, against 1.7, 67.6, 95.5 and 3.6 uV for the +0.6 V step. The -0.6 V step fails at the cold corner.
+integrator1_step runs the +0.6 V step at +0.7 Vref and the mirrored -0.6 V step at -0.7 Vref, and both settling rows take the worse. Its figures come from `signoff sim signoff/modulator.toml integrator1_step` at every corner on the extraction, not from the CI run above: 7.8, 59.5, 84.5 and 2.3 uV at typical, slow, cold and fast for the +0.6 V step, against 2.4, 51.0, 77.1 and 1.2 uV for the -0.6 V step. The chopper's switches are doubled and the two summing sides carry the same capacitance to quiet nets, without which the -0.6 V step read 123.3 uV at cold (design failure notes, section 4.21).
 
 The gain at code 16 is half the difference of the chop-low and chop-high readings, and the offset is read from their sum, so each has its own row. Architecture section 5 allows 0.1 % between the code-16 gain and 1, since any error there is taken from the trim range. The model's command bench reads the extracted Cref/Cin ratio at code 16 as 1.0005 at typical, 0.9999 at slow and cold and 1.0012 at fast (model_trim), so about 0.07 % of the 0.12 % at typical comes from the circuit around the array and is not traced; the row stands on the pending list. The trim range of the mismatch row is the reach of codes 0 and 31 around code 16, 1 + (c - 16) × 0.0019 from 0.9696 to 1.0285, held to 0.971 to 1.028.
 
