@@ -74,11 +74,13 @@ cbclk bit_clk   0 20f
 * loosest at which every corner and mismatch run completes with the counts of
 * a run at reltol 2.5e-4 throughout: reltol 2.5e-4 through the supply ramp,
 * where 5e-4 stopped the cold corner (design failure notes, section 3.3), and
-* from 1.8 us on reltol 7e-4 with trtol 14 in place of ngspice's 7, which lets
+* from 1.8 us on reltol 6e-4 with trtol 14 in place of ngspice's 7, which lets
 * each step grow where the truncation error is small. reltol 1e-3 stopped the
-* run at 0.7 Vref with 'Timestep too small' (design failure notes, section 3.14).
+* run at 0.7 Vref with 'Timestep too small' (design failure notes, section
+* 3.14), and 7e-4 the run at the fast corner and 0.5 Vref once the first
+* integrator's chopper and summing side were redrawn (section 3.16).
 .param ramp_reltol=2.5e-4
-.param clocked_reltol=7e-4
+.param clocked_reltol=6e-4
 .param settled_time=1.8u
 .csparam clocked_reltol={clocked_reltol}
 .csparam settled_time={settled_time}

@@ -462,6 +462,18 @@ under which the stepping warnings ahead of a transient op that ended well do
 not count, while any such warning after it, or any other error, still voids
 the run (tests/test_ngspice_log.py). The block benches keep the strict check.
 
+3.16 A stop at the fast corner after the redrawn first integrator
+-----------------------------------------------------------------
+
+Once the first integrator's chopper was doubled and its summing sides
+balanced (section 4.21), the clean-clone CI run of c31f933 stopped the
+modulator run at the fast corner and 0.5 Vref with 'Timestep too small' at
+20.39 us, while the other 13 runs completed. The stop repeated in the same
+deck run by hand (494 s of CPU to the stop), as such stops do for a given
+netlist, corner and option set (section 3.3). With reltol 6e-4 after 1.8 us
+the run completed and counted 192 ones, the ideal count at 0.5 Vref, in
+665 s of CPU with three other runs beside it. The deck now uses 6e-4.
+
 4 Layout
 ========
 
