@@ -336,7 +336,7 @@ entry of ``signoff/pending``.
 
 The table below is generated from the run folders that ``make test`` left
 after ``signoff run`` on every configuration in the clean-clone CI run of
-0b09170, with this command::
+a3078ce, with this command::
 
     python3 doc/datasheet_table.py \
         --config signoff/modulator.toml build/signoff/modulator \
@@ -474,19 +474,20 @@ The search takes 5 × 2 × (64 + 16384) = 164480 cycles, 13.4 ms at
 12.288 MHz, and a few cycles more to synchronise trim_start.
 
 The residual gain error after trim over an untrimmed range of ±3 % is the
-gain_error row of section 4, at most 0.154 % at the fast corner over 13
+gain_error row of section 4, at most 0.147 % at the fast corner over 13
 parts from -3 % to +3 % (model_trim, model with the capacitances of the
 extracted first integrator, ``signoff sim signoff/modulator.toml model_trim``
 at each corner). The same bench reads the extracted Cref/Cin ratio at code
-16 (ratio_code16) as 1.0005 at typical, 0.9999 at slow and cold and 1.0012
+16 (ratio_code16) as 1.0007 at typical, 1.0001 at slow and cold and 1.0014
 at fast. On transistors, integrator1_trim reads the code-16 gain, half the
-difference of its chop-low and chop-high readings, as 1.0012 at typical,
-1.0013 at slow, 1.0007 at fast and 1.0017 at cold, and the input-referred
-offset apart, -0.71 to -0.81 mV (extracted first integrator, the CI run of
+difference of its chop-low and chop-high readings, as 1.0011 at typical
+and at slow, 1.0007 at fast and 1.0015 at cold, and the input-referred
+offset apart, -0.61 to -0.88 mV (extracted first integrator, the CI run of
 section 4). The gain must be within 0.1 % of 1 (the project row
 input_gain_code16), because any error there is taken from the ±3 % range;
-it misses at typical, slow and cold, about 0.07 % at typical comes from the
-circuit around the array and is not traced, and the row is listed in
+it misses at typical, slow and cold. The capacitor ratio alone would give
+0.9993 at typical, so about 0.18 % there comes from the circuit around the
+array and is not traced, and the row is listed in
 ``signoff/pending``. The steps of each trim bit on the
 extracted first integrator are the trim_step rows of section 4.
 
