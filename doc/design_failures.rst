@@ -472,7 +472,11 @@ modulator run at the fast corner and 0.5 Vref with 'Timestep too small' at
 deck run by hand (494 s of CPU to the stop), as such stops do for a given
 netlist, corner and option set (section 3.3). With reltol 6e-4 after 1.8 us
 the run completed and counted 192 ones, the ideal count at 0.5 Vref, in
-665 s of CPU with three other runs beside it. The deck now uses 6e-4.
+665 s of CPU with three other runs beside it. The deck now uses 6e-4, and
+in the clean-clone CI run of a3078ce all 14 runs completed in 10.70 to
+11.93 CPU minutes, 11.33 on average against 10.24 for the 13 runs at 7e-4
+of the same circuit, so the tolerance costs about a tenth more CPU a run.
+A looser setting that completes at every point was not searched.
 
 4 Layout
 ========
