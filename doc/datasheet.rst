@@ -137,8 +137,8 @@ testbench in the transistor runs.
 2 Operating conditions
 ======================
 
-The conditions below are those at which the specification holds and at
-which every testbench feeds the blocks.
+The conditions below are those at which the specification holds. The
+note column gives how the testbenches feed them.
 
 .. list-table::
    :header-rows: 1
@@ -174,17 +174,20 @@ which every testbench feeds the blocks.
      -
      - 2.0
      -
-     - decoupled by 1 nF at the pin in the testbenches
+     - from 10 ohm; 1 nF at the pin in the modulator testbench and
+       clockgen_timing, none in integrator1_step and the other testbenches
    * - vrefn (V)
      -
      - 1.0
      -
-     - decoupled by 1 nF at the pin in the testbenches
+     - from 10 ohm; 1 nF at the pin in the modulator testbench and
+       clockgen_timing, none in integrator1_step and the other testbenches
    * - vcm and input common mode (V)
      -
      - 1.5
      -
-     - decoupled by 1 nF at the pin in the testbenches
+     - from 10 ohm; 1 nF at the pin in the modulator testbench and
+       clockgen_timing, none in integrator1_step and the other testbenches
    * - Input source impedance (ohm)
      -
      - 600
@@ -260,6 +263,36 @@ the rising edge of φ1 and its SR latch holds the decision through the next
 start of φ2, about 35 ns after the decision has settled, and bitstream is
 read at that edge. The density of ones over many cycles is
 (1 + Vin/Vref)/2 with chop low, and (1 - Vin/Vref)/2 with chop high.
+
+The first integrator moves x1 by at most 0.6 V differential in one cycle,
+with an input of 0.7 Vref of either sign against the opposite feedback. Its
+settling rows count 35 ns from the rise of p2d, when the bottom plates
+close and the charge transfer starts, and take the worse of the +0.6 V step
+at +0.7 Vref and the -0.6 V step at -0.7 Vref (integrator1_step). The
++0.6 V step is the worse at every corner: 84.5 uV at cold and 59.5 uV at
+slow, against 77.1 and 51.0 uV for the -0.6 V step (the CI run of section
+4, extracted). The settling row holds with the references from 10 ohm and
+no capacitor at the pins. With 1 nF behind 10 ohm the pins recover with a
+10 ns time constant and the row fails at slow, as a reference-scale error
+that is the same every cycle and is removed by the trim. The table below
+gives the worse step, with the last two rows run by hand with
+integrator1_step on the same extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to integrator1_step
+     - +0.6 V step, slow (uV)
+     - +0.6 V step, cold (uV)
+   * - none (the CI run)
+     - 59.5
+     - 84.5
+   * - 1 nF at vrefp, vrefn and vcm behind the 10 ohm
+     - 112.3
+     - 138.4
+   * - window counted from the rise of p2, 0.9 ns earlier
+     -
+     - 107.3
 
 The first 32 bits after the clock starts belong to the start-up of the loop
 and the bias, and the density rows of section 4 count the 256 bits that

@@ -32,7 +32,7 @@ Every figure in the tables below comes from the clean-clone CI run of `make test
 | ota1_gain, first OTA DC gain | at least 66 dB, extracted | 74.2 dB | 72.8 dB, cold | met on the extraction | ota1_loop |
 | ota1_phase_margin, lower of φ1 and φ2 | at least 60 deg, extracted | 68.7 deg | 66.3 deg, fast | met on the extraction | ota1_loop |
 | ota1_cm_phase_margin | at least 45 deg | 91.1 deg | 90.7 deg, cold | met | ota1_loop |
-| integrator1_settling, 0.6 V step in 35 ns, worse sign | at most 100 uV, slow, extracted | not set (slow only) | 59.5 uV, slow (+0.6 V step) | met on the extraction | integrator1_step |
+| integrator1_settling, 0.6 V step in 35 ns from the rise of p2d, worse sign | at most 100 uV, slow, extracted | not set (slow only) | 59.5 uV, slow (+0.6 V step) | met on the extraction | integrator1_step |
 | ota2_phase_margin | at least 60 deg | 77.8 deg | 76.2 deg, fast (φ1) | met on the extraction (design failure notes, section 4.20) | ota2_loop |
 | ota2_cm_phase_margin | at least 45 deg | 78.5 deg | 77.9 deg, cold | met | ota2_loop |
 | bias_startup, ramp of 1 and 100 us | at most 10 us | 0.18 us | 0.19 us, cold (1 us ramp) | met | bias_startup |
@@ -77,7 +77,7 @@ The project adds its own rows for the trim and chop paths, the block budgets and
 | chop_high_input_gain | -1.0166 to -0.9835 | -1.0026 | -1.0028, cold | integrator1_trim |
 | trim_range_mismatch, code-16 gain in 5 samples | 0.971 to 1.028 | 1.0008 to 1.0021 | 1.0021, sample 2 | integrator1_trim |
 | trim_step_code16, trim_step_bit0 to bit3 | 0.15 to 0.23 % a code | 0.201 to 0.221 % | 0.199 to 0.225 % | integrator1_trim |
-| integrator1_settling_corners, 0.6 V step in 35 ns, worse sign | at most 100 uV, every corner | 7.8 uV | 84.5 uV, cold (+0.6 V step) | integrator1_step |
+| integrator1_settling_corners, 0.6 V step in 35 ns from the rise of p2d, worse sign | at most 100 uV, every corner | 7.8 uV | 84.5 uV, cold (+0.6 V step) | integrator1_step |
 | comparator_decision, 1 mV of either sign | at most 10 ns | 1.65 ns | 2.36 ns, slow | comparator_decide |
 | clock_gap_min, clock_gap_max | 1 to 2.5 ns | 1.66 to 1.80 ns | 1.30 ns fast, 2.45 ns slow | clockgen_timing on the modulator's blocks |
 | clock_window_p1, clock_window_p2 | at least 35 ns | 37.5 ns | 36.2 ns, slow | clockgen_timing on the modulator's blocks |
