@@ -56,9 +56,11 @@ The tracks of the two sides' summing-side nets (sump and sumn, tinp and
 tinn, tra and trb) run over the same span. sump and tinp still sit higher
 than sumn and tinn, so their stubs from below are longer, and Metal1 strips
 2.4 um wide under the sumn and tinn tracks (50 um and 26 um long, from their
-first stubs) make up the difference. In the extraction each side's summing
-node, input top plate and reference top plate then carry the same
-capacitance to quiet nets (avss, avdd, vcm and the clocks) within 0.1 fF.
+first stubs) make up the difference. In the merged extraction that ``make
+extract`` writes, each side's summing node, input top plate and reference
+top plate then carry the same capacitance to quiet nets (avss, avdd, vcm
+and the clocks) within 0.1 fF, summed from its coupling capacitors by a
+script that is not committed.
 A difference there turns the common-mode settling of the summing nodes late
 in phase 2 into an error of x1 of one sign (design failure notes, section
 4.21).
