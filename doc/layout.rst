@@ -179,7 +179,13 @@ The bias draws each mirror device as four fingers of the unit of its diode,
 placed o1 n1 st o2 and mirrored about the row centre, so every copy shares
 its diode's centroid, with a shorted dummy at each row end. XRr lies between
 two shorted rppd dummies. The schematic gives every mirror device the
-fingers that are drawn (design failure notes, section 4.13).
+fingers that are drawn (design failure notes, section 4.13). Five
+substrate ties lie on the avss rail, spread evenly from the left end of the
+rows to the kick device at a 19.6 to 19.7 um pitch, so every part of each
+NMOS active lies within 20 um of a tie, the distance of the kit's rule
+LU.b. The kit's DRC deck passes an active shape when any part of it lies
+that near, so each part was measured on the GDS of every leaf by a short
+KLayout script that is not committed: none has a part beyond 20 um.
 
 .. image:: integrator2_layout.png
    :width: 100%

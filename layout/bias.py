@@ -2,6 +2,7 @@
 # bias.py  drawn constant-gm bias leaf on IHP SG13G2
 # ------------------------------------------------------------------------------
 # klayout -zz -r layout/bias.py -rd out=GDS [-rd png=PNG]
+import math
 import os
 import sys
 
@@ -25,6 +26,7 @@ L_MIRROR    = 4.0
 LANE_PITCH  = 1.5
 LANES       = ["nr", "st", "nb", "pb", "ib1n", "ib2n", "ib1p", "ib2p"]
 OUTPUTS     = ["ib1n", "ib2n", "ib1p", "ib2p"]
+TAP_PITCH   = 20.0      # largest pitch of the substrate ties on the avss rail
 
 # Each mirror device is four 1 um (NMOS) or 3 um (PMOS) fingers, two drain
 # columns, placed o1 n1 st o2 | o2 st n1 o1 about the row centre, so every
@@ -165,12 +167,16 @@ def bias_leaf(ly):
     x_end_n = nmos_rows(cell, lanes, taps)
     x_well = pmos_rows(cell, lanes, taps, lifts, x_end_n)
 
-    # avss rail and spine with the substrate taps along the rail
+    # avss rail and spine with the substrate taps along the rail, spread
+    # evenly from the left end to the kick device at under 20 um pitch, so
+    # every part of each NMOS lies within the kit's 20 um of a tie (LU.b)
     x_right = lanes[LANES[-1]] + 1.0
     rect(cell, "Metal1", SPINE[0], RAIL_AVSS[0], x_end_n + 0.2, RAIL_AVSS[1])
     rect(cell, "Metal1", SPINE[0], Y_RES[0], SPINE[1], Y_MIRROR_P + 3.2)
-    for x in range(int(X0) + 2, int(x_end_n) - 2, 20):
-        ptap(cell, x, RAIL_AVSS[0] + 0.2)
+    first, last = X0 + 2.0, x_end_n - 3.0
+    n_taps = math.ceil((last - first) / TAP_PITCH) + 1
+    for k in range(n_taps):
+        ptap(cell, round(first + k * (last - first) / (n_taps - 1), 1), RAIL_AVSS[0] + 0.2)
 
     # lanes, the outputs run up to the top edge
     for net in LANES:
