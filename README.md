@@ -97,7 +97,7 @@ The gain at code 16 is half the difference of the chop-low and chop-high reading
 
 The clock generator's bench drives the extractions of both integrators and the comparator with static inputs, and measures after 12 cycles, when the common-mode loops of both integrators have settled; the model's settling window is its window_p2_ns at each corner. The largest gap, 2.45 ns at slow, leaves 0.05 ns to its limit.
 
-`.ci/run` prints the wall time of `make test` and the CPU time of it and every child it waited for. On a clean clone of a3078ce, with the redrawn first integrator and the modulator deck at reltol 6e-4 after the ramp, and nothing else running on 8 cores after its first minute, it took 2664 s of wall time (44.4 minutes) and 18746 s of CPU time (312.4 minutes), with the 14 transistor runs in 10.70 to 11.93 CPU minutes each (158.7 in all), SIGNOFF PASS for every leaf's configuration and SIGNOFF OPEN for the modulator's, every failing item pending. The 60-minute gate on 8 cores is met, and the target of 200 CPU minutes is missed by 112 minutes, about 156 minutes of wall time on 2 cores against CI's 120; it stands on the pending list (modulator-runtime). On a clean clone of 6a86fd8, which changes only documents, it took 2550 s of wall time (42.5 minutes) and 303.7 CPU minutes, with every figure the same and the 14 transistor runs in 10.02 to 12.04 CPU minutes (154.9 in all). The clean clone of c31f933, the same circuit with the deck at 7e-4, took 296.0 CPU minutes, with 13 transistor runs of 9.54 to 11.06 CPU minutes (10.24 on average against 11.33 at 6e-4) and the run at fast and 0.5 Vref stopped (design failure notes, section 3.16). The runs of earlier commits follow. On a clean clone of 0ad58e0, with every leaf drawn and simulated from its extraction and nothing else running on 8 cores, it took 2620 s of wall time (43.7 minutes) and 18561 s of CPU time (309.4 minutes), with the 14 transistor runs in 8.83 to 11.63 CPU minutes each (145.1 in all). On 0b09170, which changes only the crossover search of ota2_loop, it took 2278 s of wall time (38.0 minutes) and 264.8 CPU minutes, with SIGNOFF PASS for every leaf's configuration and SIGNOFF OPEN for the modulator's, every failing item pending. On a clean clone of bd37b8c with nothing else running on 8 cores, it took 2332 s of wall time (38.9 minutes) and 14877 s of CPU time (247.9 minutes). The gate of 60 minutes of wall time on 8 cores is met. The target of 200 CPU minutes, at which a machine with 2 cores would finish within CI's 120 minutes, is missed by 48 minutes, and the specification's aim of 30 minutes of wall time by 8.9 minutes; both stand on the pending list (modulator-runtime). Each corner and input is simulated on transistors once, in 14 runs. One run took 7.65 to 8.09 minutes of CPU with 8 runs side by side: 8.09 minutes at typical and 7.92 at cold at 0 Vref (`transistor_cpu_min` of the modulator bench), 109.8 minutes in all, against 12.6 at typical and 12.2 at cold for the deck at reltol 5e-4 after the ramp. Three attempts on the deck's solver options after the ramp are recorded in the design failure notes, section 3.14; the third, reltol 7e-4 with trtol 14, is the one kept. The same commands on a clean clone of 3fb2b7c, which changes only the documents and the main job's message, took 2611 s of wall time (43.5 minutes) and 283.2 CPU minutes, with the same counts in all 14 runs and 8.64 to 10.12 CPU minutes a run (9.71 at typical and 10.08 at cold at 0 Vref, 132.5 in all), so the CPU time of the same work varies by about 15 to 25 % from run to run on this machine. On a clean clone of c5135b8, which adds the project's noise and power rows and changes no circuit or bench, `.ci/run` took 3415 s of wall time (56.9 minutes) and 296.2 CPU minutes, with every one of the 14 transistor runs completed in 8.40 to 10.52 CPU minutes (10.34 at typical and 10.52 at cold at 0 Vref, 131.8 in all), while simulations outside CI shared the same 8 cores, so that run's times are not a clean figure. In the run on bd37b8c, the other 138 CPU minutes go to the block benches at every corner (the first integrator's trim bench took about 55 minutes in its 9 runs and its step bench about 14 in 4, the CPU time of each ngspice process read with ps during the run), the model's block benches beside each transistor run and in each model run, and the three planted faults.
+`.ci/run` prints the wall time of `make test` and the CPU time of it and every child it waited for. On a clean clone of a3078ce, with the redrawn first integrator and the modulator deck at reltol 6e-4 after the ramp, and nothing else running on 8 cores after its first minute, it took 2664 s of wall time (44.4 minutes) and 18746 s of CPU time (312.4 minutes), with the 14 transistor runs in 10.70 to 11.93 CPU minutes each (158.7 in all), SIGNOFF PASS for every leaf's configuration and SIGNOFF OPEN for the modulator's, every failing item pending. The 60-minute gate on 8 cores is met, and the target of 200 CPU minutes is missed by 112 minutes, about 156 minutes of wall time on 2 cores against CI's 120; it stands on the pending list (modulator-runtime). On a clean clone of 6a86fd8, which changes only documents, it took 2550 s of wall time (42.5 minutes) and 303.7 CPU minutes, with every figure the same and the 14 transistor runs in 10.02 to 12.04 CPU minutes (154.9 in all). On a clean clone of 21bd737, which moves the bias's substrate ties and leaves every extraction as it was, it took 2794 s of wall time (46.6 minutes) and 333.8 CPU minutes, with the datasheet's results table regenerated the same and the 14 transistor runs in 12.31 to 13.81 CPU minutes (182.9 in all), the same work as on 6a86fd8 at about a fifth more CPU time, so over the target by 134 minutes. The clean clone of c31f933, the same circuit with the deck at 7e-4, took 296.0 CPU minutes, with 13 transistor runs of 9.54 to 11.06 CPU minutes (10.24 on average against 11.33 at 6e-4) and the run at fast and 0.5 Vref stopped (design failure notes, section 3.16). The runs of earlier commits follow. On a clean clone of 0ad58e0, with every leaf drawn and simulated from its extraction and nothing else running on 8 cores, it took 2620 s of wall time (43.7 minutes) and 18561 s of CPU time (309.4 minutes), with the 14 transistor runs in 8.83 to 11.63 CPU minutes each (145.1 in all). On 0b09170, which changes only the crossover search of ota2_loop, it took 2278 s of wall time (38.0 minutes) and 264.8 CPU minutes, with SIGNOFF PASS for every leaf's configuration and SIGNOFF OPEN for the modulator's, every failing item pending. On a clean clone of bd37b8c with nothing else running on 8 cores, it took 2332 s of wall time (38.9 minutes) and 14877 s of CPU time (247.9 minutes). The gate of 60 minutes of wall time on 8 cores is met. The target of 200 CPU minutes, at which a machine with 2 cores would finish within CI's 120 minutes, is missed by 48 minutes, and the specification's aim of 30 minutes of wall time by 8.9 minutes; both stand on the pending list (modulator-runtime). Each corner and input is simulated on transistors once, in 14 runs. One run took 7.65 to 8.09 minutes of CPU with 8 runs side by side: 8.09 minutes at typical and 7.92 at cold at 0 Vref (`transistor_cpu_min` of the modulator bench), 109.8 minutes in all, against 12.6 at typical and 12.2 at cold for the deck at reltol 5e-4 after the ramp. Three attempts on the deck's solver options after the ramp are recorded in the design failure notes, section 3.14; the third, reltol 7e-4 with trtol 14, is the one kept. The same commands on a clean clone of 3fb2b7c, which changes only the documents and the main job's message, took 2611 s of wall time (43.5 minutes) and 283.2 CPU minutes, with the same counts in all 14 runs and 8.64 to 10.12 CPU minutes a run (9.71 at typical and 10.08 at cold at 0 Vref, 132.5 in all), so the CPU time of the same work varies by about 15 to 25 % from run to run on this machine. On a clean clone of c5135b8, which adds the project's noise and power rows and changes no circuit or bench, `.ci/run` took 3415 s of wall time (56.9 minutes) and 296.2 CPU minutes, with every one of the 14 transistor runs completed in 8.40 to 10.52 CPU minutes (10.34 at typical and 10.52 at cold at 0 Vref, 131.8 in all), while simulations outside CI shared the same 8 cores, so that run's times are not a clean figure. In the run on bd37b8c, the other 138 CPU minutes go to the block benches at every corner (the first integrator's trim bench took about 55 minutes in its 9 runs and its step bench about 14 in 4, the CPU time of each ngspice process read with ps during the run), the model's block benches beside each transistor run and in each model run, and the three planted faults.
 
 The loop synthesis of `model/ntf.py` gives the coefficients below (`python3 model/ntf.py`, model). The gain iteration ends at an out-of-band gain of 1.93, not the 1.4 of the specification. With a sign quantizer only fc moves the measured comparator gain K, and the realised out-of-band gain 1/|1 + K·H(-1)|, which ntf.py prints at every iteration, is 2.085 for the design held at 1.4 (K = 1.77) and 1.927 at the end, and it stays between 1.92 and 2.09 at every step of the iteration. The two requirements cannot both hold for this loop (design failure notes, section 1.1), and the row stays on the pending list as unmet with its figure.
 
