@@ -792,8 +792,8 @@ the left end, the last at x = 65.5 um, and the kick device's active ends at
 x = 86.18 um, so its last 0.18 um lay more than 20 um from any tie, against
 the kit's rule LU.b. The kit's DRC deck (run_drc.py, table latchup) passed
 it, because that deck passes an active shape when any part of it lies
-within the distance. The five ties are now spread evenly from the left end to the
-kick device (layout note, section 4). The extraction is unchanged.
+within the distance. The five ties are now spread evenly from the left end
+to the kick device (layout note, section 4). The extraction is unchanged.
 
 5 Model and trim logic
 ======================
